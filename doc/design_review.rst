@@ -1,0 +1,75 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, and a second set of cases was raised on the plan later. Each line below gives the failing case, its severity, the fix taken (or the reason for none) and the bench or run that covers it. A finding marked *at tt* has been run at the typical corner on the schematic. One marked *pending* points at a part that is not built yet and is listed in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At ss_cold and -6 dBFS the first integrator reaches 0.55 V per side, but a folded cascode with vcm fixed at 0.9 V saturates near 1.22 V in the estimation subphase, so CLS works from a clipped estimate.
+     - Critical
+     - vcm follows vdd/2, the references sit at vcm +/- 0.4 V, the output devices run near 0.12 V Vdsat (range vcm +/- 0.5 V at 1.62 V) and the estimate error is held to 0.1 V.
+     - ``integrator`` bench: pole error at held states of 0.1 V and 0.55 V per side (worse printed), ``vo_p*_mv`` at the end of each subphase, at tt, ss_cold and ff_hot.
+   * - 2
+     - At the start of phase 1 the second integrator's sampling charge would pass through the first integrator's series CLS capacitor, moving vo by up to 0.47 V.
+     - Critical
+     - Phase 1 is split like phase 2. In p1e the direct switch is closed and the OTA supplies the sampling charge, and in p1l C_LS returns vo near vcm.
+     - ``integrator`` bench, loaded by a second integrator's real sampling switches: ``vo_p1l_mv`` and ``sample_error_mv``.
+   * - 3
+     - With the DC test selected, sampling vrefp and vcm on one whole Cs moves the input common mode to 1.1 V and the summing node to 0.7 V, starving the input pair.
+     - Critical (test mode)
+     - Each Cs is two 0.5 pF halves. The positive side samples vrefp and vcm, the negative side vcm and vrefn, which is +0.5 FS at common mode vcm.
+     - ``dc_test`` bench (1,088 cycles, tt): the count and the summing-node common mode, held by the rows ``dc_test_count`` and ``dc_test_common_mode``.
+   * - 4
+     - The dynamic-range margin is about 2 dB, not 4, because the ideal floor at -60 dBFS moves with tone and state.
+     - Major
+     - DR is planned near 80 dB, OTA noise is held to 1.5e-10 V^2 in band, and DR is taken from the floor averaged over four seeds and two tone bins.
+     - Model bench (*pending*).
+   * - 5
+     - At ff_hot a 60 uA tail slews a 0.34 V step in 34 ns of a 40 ns estimation subphase.
+     - Major
+     - OTA1 tail 80 uA, t_e between 60 and 110 ns over corners, OTA2 on a lower mirror ratio.
+     - ``integrator`` bench: ``step_error_mv`` and ``te_ns`` at every corner; ``ota_loop`` for the OTA's own slew.
+   * - 6
+     - The CI time budget left out the fault reruns.
+     - Major
+     - A 400-cycle transistor transient is held to 3 CPU-minutes, one circuit fault aims at the integrator bench, and only the model fault reruns the model bench.
+     - ``.ci/run`` prints the CPU time of every bench run. The faults are *pending*.
+   * - 7
+     - The 76 dB SNDR row is above what a second-order single-bit loop reaches at OSR 64 (69 to 70.5 dB ideal, 73 to 74 dB with the resonator).
+     - Critical, no fix within the specified loop
+     - None within this loop. The row stays at 76 dB, unmet, with its best figure and three recorded attempts. The MASH second stage is the route past it.
+     - Model bench ``sndr_db`` at every corner (*pending*).
+   * - 8
+     - The model-agreement row (0.3 %) is close to the sinc2 estimator's own spread when the two bitstreams start from unrelated states.
+     - Major
+     - The model replays the transistor bench's sequence exactly (empty states, the same ramp in cycles, the same steps and settling).
+     - ``modulator_dc`` prints ``gain_step_pct`` beside the gain; the estimator has known-answer unit tests (``tests/test_sinc2.py``). The model side is *pending*.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A missing or reversed resonator crossing moves the modulator DC gain by only 0.09 to 0.17 %, which passes every DC row, while the dynamic range falls to 77.5 dB or about 73 dB. The model takes g from its own equation, so it would still print about 80 dB.
+     - Major
+     - The resonator coefficient is measured with its sign on the transistor integrator by stepping the resonator input, and the modulator netlist's crossing is checked by a unit test.
+     - ``integrator`` bench ``resonator_g`` with the row ``resonator_coefficient`` (1/1300 to 1/500); ``tests/test_netlist.py`` for the crossing. Passing the measured g to the model is *pending* with the model.

@@ -1,0 +1,1 @@
+# jasclsdelta measurement code

@@ -1,0 +1,65 @@
+# Bench post scripts on synthetic tables
+
+import os
+import subprocess
+import sys
+
+import pytest
+
+from jasclsdelta.bitstream import MeasurementError
+from jasclsdelta.count_post import count_ones
+from jasclsdelta.dc_post import measure
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+def test_dc_gain_of_known_table():
+    gain, offset, high, low = measure(case("dc_gain_two.txt"), 1.8)
+    assert high == pytest.approx(0.25) and low == pytest.approx(-0.25)
+    assert gain == pytest.approx(2.0, abs=1e-12)
+    assert offset == pytest.approx(0.0, abs=1e-12)
+
+
+def test_wrong_supply_reads_the_wrong_half():
+    # at 3.6 V the clock never crosses mid-supply
+    with pytest.raises(MeasurementError, match="rising edges"):
+        measure(case("dc_gain_two.txt"), 3.6)
+
+
+def test_short_runs_fail():
+    with pytest.raises(MeasurementError, match="need 200"):
+        measure(case("dc_short.txt"), 1.8)
+
+
+def test_garbled_row_fails():
+    with pytest.raises(MeasurementError, match="not a number"):
+        measure(case("dc_garbled.txt"), 1.8)
+
+
+def test_missing_table_fails():
+    with pytest.raises(MeasurementError, match="cannot read"):
+        measure(case("no_such_table.txt"), 1.8)
+
+
+def test_missing_column_fails():
+    with pytest.raises(MeasurementError, match="lacks the column"):
+        count_ones(case("dc_gain_two.txt"), 1.8)
+
+
+def test_count_skips_the_wait():
+    assert count_ones(case("count_512.txt"), 1.8) == 512
+    assert count_ones(case("count_512.txt"), 1.8, wait=0) == 544
+
+
+def test_post_exits_nonzero_on_missing_table(tmp_path):
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8", PYTHONPATH=ROOT)
+    result = subprocess.run([sys.executable, "-m", "jasclsdelta.dc_post"], env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "cannot read" in result.stderr
+    assert "gain_error_pct" not in result.stdout
