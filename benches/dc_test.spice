@@ -1,7 +1,7 @@
 Modulator DC test count
 * dc_test high from the end of the supply ramp, 1,088 cycles: 64 to settle and 1,024 counted
 .include "$ROOT/circuit/modulator.spice"
-.param period=390.625n ramp=8 tstop={(ramp+1088)*period+10n}
+.param period=390.625n ramp=8 tstop={(ramp+1088.5)*period}
 .include "$ROOT/benches/modulator_fixture.spice"
 
 * signal pins idle at common mode
@@ -12,6 +12,9 @@ vdct dct_s 0 pwl(0 0 {ramp*period} 0 {ramp*period+1n} {vdd})
 .csparam tfrom={(ramp+64.25)*period}
 .csparam tend={tstop}
 .csparam supply={vdd}
+* Gear integration keeps the SR latch from flipping on a large trapezoidal step while
+* the comparator resets, which gave a few false decisions in phase 2 every 400 cycles.
+.option method=gear
 .tran {period/8} {tstop}
 .control
 set wr_singlescale

@@ -2,7 +2,7 @@ Modulator DC gain, offset and power
 * +0.25 FS for 200 cycles, then -0.25 FS for 200 cycles, from a supply ramp
 .include "$ROOT/circuit/modulator.spice"
 .param period=390.625n ramp=8 swing=0.1
-.param tswitch={(ramp+200)*period} tstop={(ramp+400)*period+10n}
+.param tswitch={(ramp+200)*period} tstop={(ramp+400.5)*period}
 .include "$ROOT/benches/modulator_fixture.spice"
 
 * differential input
@@ -13,6 +13,9 @@ vdct dct_s 0 0
 .csparam tfrom={(ramp+40.25)*period}
 .csparam tend={tstop}
 .csparam supply={vdd}
+* Gear integration keeps the SR latch from flipping on a large trapezoidal step while
+* the comparator resets, which gave a few false decisions in phase 2 every 400 cycles.
+.option method=gear
 .tran {period/8} {tstop}
 .control
 set wr_singlescale

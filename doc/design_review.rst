@@ -72,4 +72,4 @@ Second review
      - A missing or reversed resonator crossing moves the modulator DC gain by only 0.09 to 0.17 %, which passes every DC row, while the dynamic range falls to 77.5 dB or about 73 dB. The model takes g from its own equation, so it would still print about 80 dB.
      - Major
      - The resonator coefficient is measured with its sign on the transistor integrator by stepping the resonator input, and the modulator netlist's crossing is checked by a unit test.
-     - ``integrator`` bench ``resonator_g`` with the row ``resonator_coefficient`` (1/1300 to 1/500); ``tests/test_netlist.py`` for the crossing. Passing the measured g to the model is *pending* with the model.
+     - ``resonator`` bench (figure ``g``) with the row ``resonator_coefficient`` (1/1300 to 1/500) at every corner; ``tests/test_netlist.py`` for the crossing in the modulator netlist. Passing the measured g to the model is *pending* with the model.

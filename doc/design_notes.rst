@@ -1,0 +1,43 @@
+Design notes
+============
+
+Each note records a design failure met while building the blocks, with its cause and the fix that was taken. The figures are from schematic simulations at the corner named.
+
+OTA
+---
+
+Regular-threshold PMOS nearly off
+   In the kit's models the pfet_01v8 has a threshold near 1 V at L = 0.5 um, so folding sources and cascodes of that type left no headroom. Every PMOS in the OTA is an lvt device.
+
+Mirror error in the PMOS reference
+   A plain PMOS diode mirror at L = 0.5 um set the folding current 20 to 30 % off over corners, because of its low output resistance and narrow widths. Cascoded references and near-unit devices fixed it.
+
+Bias deadlock at start-up
+   The cascoded references need vcn, which comes from the PMOS reference that they feed. At first the bias stalled for about 3 us after the supply ramp, with ibias pulled far above the supply. A minimum NMOS diode from ibias to vcn charges vcn while the loop is off and is reverse biased once it runs.
+
+Loop-gain copies sharing nodes
+   The stability bench first shared reference nodes and the ibias source between its injection copies. The 1 A current injection then drove the shared vcm node to hundreds of volts and the OTAs ran starved. Each copy now has its own source resistances and bias.
+
+Switch resistance at ss_cold
+   With 2/4 um lvt transmission gates the ss_cold loop gain flattened at about 2 because of 6.8 kohm of on-resistance, and the operating point failed. The bench switches are 4/8 um (2.8 kohm at ss_cold).
+
+Inductor servos and the transient
+   The 1e9 H inductors of the DC servos stalled the start-up transient at its first time point. The bench turns the loop copies' supplies and bias off during the transient and runs it with uic.
+
+Comparator
+----------
+
+SR latch loading the StrongARM outputs
+   With the NAND latch wired straight to the StrongARM outputs, each 1 mV decision repeated the previous one. A NAND input loads its node by an amount that depends on the stored state, so the two outputs saw unequal loads. Two inverters on each side isolate the latch.
+
+Solver tolerance against a 1 mV input
+   With trapezoidal integration and the default reltol, the latch nodes rang and several decisions at +/-1 mV came out wrong, because the default tolerance on a 1.8 V node is larger than the input. The comparator bench runs with gear integration and reltol=1e-5, and its result matched a 10 ps reference run.
+
+Modulator benches
+-----------------
+
+Last cycle lost at the end of the table
+   The first DC-gain post script counted a cycle only between two rising clock edges. The last edge lay a few ns before the end of the transient, and the linearized table (one point every eighth of a period) held no point after it, so the negative run had 199 of the 200 cycles needed and the measurement failed. Each rising edge now starts a cycle, which counts once its sample point lies inside the table.
+
+Transient CPU time
+   The first 400-cycle modulator transient took about 13 CPU-minutes at tt, against a plan of 3. About 460 MOSFETs cost 1.2 ms an iteration at about 7 iterations a time point. Repeated unit devices in the OTA and the bias mirrors were merged into single devices of the same total size, which keeps the mismatch statistics, and cut the time by about a quarter.
