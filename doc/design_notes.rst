@@ -39,5 +39,14 @@ Modulator benches
 Last cycle lost at the end of the table
    The first DC-gain post script counted a cycle only between two rising clock edges. The last edge lay a few ns before the end of the transient, and the linearized table (one point every eighth of a period) held no point after it, so the negative run had 199 of the 200 cycles needed and the measurement failed. Each rising edge now starts a cycle, which counts once its sample point lies inside the table.
 
+SR latch flipping while the comparator resets
+   In the first modulator transients the bitstream changed a few times in every 400 cycles in the middle of phase 2, while the comparator was in reset and both SR latch inputs stayed high. The flips came at the CLS subphase edges, where the second integrator's outputs step by about 0.1 V in a nanosecond. They went away with gear integration and also with reltol=1e-4, so they are an artefact of trapezoidal integration on the bistable latch, not of the circuit. The modulator benches run with gear integration, which costs about twice the CPU time (reltol=1e-4 cost 2.5 times).
+
+State that grows at the small held level
+   The first integrator bench printed the gain from the larger of the two pole errors, and the pole error at the 0.1 V state came out negative (the state grew by about 2.3e-4 a cycle) while the 0.55 V state decayed by 1.3e-5 a cycle. The signal-dependent part of the charge injection does not cancel in the difference of the two decays, and at the small state it outweighs the leakage. A growing state is as far from an ideal integrator as a decaying one, so the bench now takes the larger magnitude, which gives about 73 dB at tt instead of 98 dB.
+
+Held states set 0.4 V off
+   The integrator bench first reached 0.75 V per side instead of 0.55 V. Phase 2 is static while the supply ramps, so the DAC transfers the ramping references onto Cf before the clock starts. The set cycles now aim 0.4 V short, and the bench prints the held levels it reached.
+
 Transient CPU time
    The first 400-cycle modulator transient took about 13 CPU-minutes at tt, against a plan of 3. About 460 MOSFETs cost 1.2 ms an iteration at about 7 iterations a time point. Repeated unit devices in the OTA and the bias mirrors were merged into single devices of the same total size, which keeps the mismatch statistics, and cut the time by about a quarter.
