@@ -13,9 +13,9 @@ vdct dct_s 0 0
 .csparam tfrom={(ramp+40.25)*period}
 .csparam tend={tstop}
 .csparam supply={vdd}
-* Gear integration keeps the SR latch from flipping on a large trapezoidal step while
-* the comparator resets, which gave a few false decisions in phase 2 every 400 cycles.
-.option method=gear
+* Damp the trapezoidal rule. Plain trapezoidal steps flipped the SR latch a few times in
+* every 400 cycles while the comparator reset; the post prints unstable_cycles to show it.
+.option xmu=0.45
 .tran {period/8} {tstop}
 .control
 set wr_singlescale

@@ -13,6 +13,7 @@ xckcn ck ckb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 xckcp ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ feeds the latch and the delay line
 
 * Non-overlapping latch
+* Each phase may rise only after the other's bottom-plate copy has fallen.
 xlat1na a1 ckb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one stage
 xlat1nb a1 p2d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one stage
 xlat1pa lat1_s ckb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair at twice the width
@@ -22,12 +23,15 @@ xlat2nb a2 p1d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 xlat2pa lat2_s ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair at twice the width
 xlat2pb a2 p1d lat2_s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair at twice the width
 
-* Phase 1: late rise, then its bottom-plate copy with a late fall
+* Phase 1 delays and drivers
+* Each starved stage holds back one edge, the rise of the phase (the gap) or the fall
+* of its bottom-plate copy. The gap stage drives gate capacitance alone, because a MIM
+* capacitor there moved the gap past 5 ns at ss_cold, where the cap corner is high.
 xrise1p u1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fast precharge
 xrise1n u1 a1 rise1_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch only, the source sets the rate
-xrise1i1 rise1_s ibias vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=2 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ delays the rising phase edge (the gap)
-xsh1n v1 u1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ low threshold keeps the slow edge short when cold
-xsh1p v1 u1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ low threshold keeps the slow edge short when cold
+xrise1i1 rise1_s ibias vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=2 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ about 1.4 uA, sets the gap
+xsh1n v1 u1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ its gate is the gap capacitor, LVT for the cold corner
+xsh1p v1 u1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ its gate is the gap capacitor, LVT for the cold corner
 xsw1n w1 v1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xsw1p w1 v1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
 xpd1bn p1b v1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PMOS switch gates of two integrators
@@ -36,9 +40,9 @@ xpd1n p1 w1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.
 xpd1p p1 w1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ NMOS switch gates of two integrators
 xfall1p y1 w1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fast precharge
 xfall1n y1 w1 fall1_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch only, the source sets the rate
-xfall1i1 fall1_s ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delays the bottom-plate opening
-xfall1i2 fall1_s ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delays the bottom-plate opening
-xcfall1 y1 vss sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ sets the bottom-plate delay
+xfall1i1 fall1_s ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units, 5 uA, set the bottom-plate delay
+xfall1i2 fall1_s ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units, 5 uA, set the bottom-plate delay
+xcfall1 y1 vss sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ about 7 fF, 1.2 to 1.8 ns over corners
 xsz1n z1 y1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ low threshold keeps the slow edge short when cold
 xsz1p z1 y1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ low threshold keeps the slow edge short when cold
 xsk1n k1 z1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
@@ -48,12 +52,12 @@ xpdd1p p1d z1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 xpdd1bn p1db k1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ PMOS bottom-plate switch gates
 xpdd1bp p1db k1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ PMOS bottom-plate switch gates
 
-* Phase 2: late rise, then its bottom-plate copy with a late fall
+* Phase 2 delays and drivers
 xrise2p u2 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fast precharge
 xrise2n u2 a2 rise2_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch only, the source sets the rate
-xrise2i1 rise2_s ibias vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=2 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ delays the rising phase edge (the gap)
-xsh2n v2 u2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ low threshold keeps the slow edge short when cold
-xsh2p v2 u2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ low threshold keeps the slow edge short when cold
+xrise2i1 rise2_s ibias vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=2 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ about 1.4 uA, sets the gap
+xsh2n v2 u2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ its gate is the gap capacitor, LVT for the cold corner
+xsh2p v2 u2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ its gate is the gap capacitor, LVT for the cold corner
 xsw2n w2 v2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xsw2p w2 v2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
 xpd2bn p2b v2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PMOS switch gates of two integrators
@@ -62,9 +66,9 @@ xpd2n p2 w2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.
 xpd2p p2 w2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ NMOS switch gates of two integrators
 xfall2p y2 w2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fast precharge
 xfall2n y2 w2 fall2_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch only, the source sets the rate
-xfall2i1 fall2_s ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delays the bottom-plate opening
-xfall2i2 fall2_s ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delays the bottom-plate opening
-xcfall2 y2 vss sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ sets the bottom-plate delay
+xfall2i1 fall2_s ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units, 5 uA, set the bottom-plate delay
+xfall2i2 fall2_s ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units, 5 uA, set the bottom-plate delay
+xcfall2 y2 vss sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ about 7 fF, 1.2 to 1.8 ns over corners
 xsz2n z2 y2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ low threshold keeps the slow edge short when cold
 xsz2p z2 y2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ low threshold keeps the slow edge short when cold
 xsk2n k2 z2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
@@ -80,7 +84,8 @@ xcmpap cmp_x w2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 xcmpbn cmp cmp_x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ comparator clock, about 10 fF
 xcmpbp cmp cmp_x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ comparator clock, about 10 fF
 
-* Subphase clock, toggled by the falling phase edges
+* Subphase clock
+* c toggles when either phase falls, so a subphase edge never comes before the phase edge.
 xlast2na lastb p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xlast2nb lastb last vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xlast2pa last2_s p2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair at twice the width
@@ -101,10 +106,11 @@ xsubbn cb c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 xsubbp cb c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
 
 * Subphase delay line
+* Each ramp delays one edge of c by t_e, so the two in series delay both.
 xrampap ra c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fast precharge
 xrampan ra c rampa_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch only, the source sets the rate
 xrampai1 rampa_s ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.5 uA into the ramp capacitor
-xcrampa ra vss sky130_fd_pr__cap_mim_m3_1 w=8.96 l=8.96 $ t_e = C (vdd - Vm) / 2.5 uA
+xcrampa ra vss sky130_fd_pr__cap_mim_m3_1 w=8.96 l=8.96 $ 0.17 pF, t_e of about 80 ns
 xdetan qa ra vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel keeps the slow ramp's crossover current small
 xdetap qa ra vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ long channel keeps the slow ramp's crossover current small
 xsqan da qa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ squares the detector output
@@ -112,7 +118,7 @@ xsqap da qa vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 xrampbp rb da vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fast precharge
 xrampbn rb da rampb_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch only, the source sets the rate
 xrampbi1 rampb_s ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.5 uA into the ramp capacitor
-xcrampb rb vss sky130_fd_pr__cap_mim_m3_1 w=8.96 l=8.96 $ t_e = C (vdd - Vm) / 2.5 uA
+xcrampb rb vss sky130_fd_pr__cap_mim_m3_1 w=8.96 l=8.96 $ 0.17 pF, t_e of about 80 ns
 xdetbn qb rb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel keeps the slow ramp's crossover current small
 xdetbp qb rb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ long channel keeps the slow ramp's crossover current small
 xsqbn cd qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ squares the detector output
@@ -120,7 +126,8 @@ xsqbp cd qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 xdlybn cdb cd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xdlybp cdb cd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
 
-* Subphase split, forced to track with cls_off
+* Subphase split
+* trk is high for t_e after every edge of c, and always with cls_off.
 xxorna1 tr c xor_sa vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ exclusive OR of the clock and its delayed copy
 xxorna2 xor_sa cd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ exclusive OR of the clock and its delayed copy
 xxornb1 tr cb xor_sb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ exclusive OR of the clock and its delayed copy

@@ -40,7 +40,7 @@ Last cycle lost at the end of the table
    The first DC-gain post script counted a cycle only between two rising clock edges. The last edge lay a few ns before the end of the transient, and the linearized table (one point every eighth of a period) held no point after it, so the negative run had 199 of the 200 cycles needed and the measurement failed. Each rising edge now starts a cycle, which counts once its sample point lies inside the table.
 
 SR latch flipping while the comparator resets
-   In the first modulator transients the bitstream changed a few times in every 400 cycles in the middle of phase 2, while the comparator was in reset and both SR latch inputs stayed high. The flips came at the CLS subphase edges, where the second integrator's outputs step by about 0.1 V in a nanosecond. They went away with gear integration and also with reltol=1e-4, so they are an artefact of trapezoidal integration on the bistable latch, not of the circuit. The modulator benches run with gear integration, which costs about twice the CPU time (reltol=1e-4 cost 2.5 times).
+   In the first modulator transients the bitstream changed a few times in every 400 cycles in the middle of phase 2, while the comparator was in reset and both SR latch inputs stayed high. The flips came at the CLS subphase edges, where the second integrator's outputs step by about 0.1 V in a nanosecond. They went away with gear integration, with reltol=1e-4 and with a damped trapezoidal rule (xmu=0.45) in an 8-cycle window that held one of them, so they are an artefact of plain trapezoidal integration on the bistable latch, not of the circuit. Gear cost twice the CPU time and reltol=1e-4 two and a half times, while xmu=0.45 cost nothing extra. The modulator benches run with xmu=0.45, and their post scripts print ``unstable_cycles``, the number of cycles in which the bitstream changed inside the clock-low half, so that a flip that remains is seen.
 
 State that grows at the small held level
    The first integrator bench printed the gain from the larger of the two pole errors, and the pole error at the 0.1 V state came out negative (the state grew by about 2.3e-4 a cycle) while the 0.55 V state decayed by 1.3e-5 a cycle. The signal-dependent part of the charge injection does not cancel in the difference of the two decays, and at the small state it outweighs the leakage. A growing state is as far from an ideal integrator as a decaying one, so the bench now takes the larger magnitude, which gives about 73 dB at tt instead of 98 dB.

@@ -91,6 +91,18 @@ def sample_cycles(table, clock, data, vdd, select=None, phase=0.75, margin=0.2):
     return bits, np.interp(edges, time, table[select])
 
 
+def unstable_cycles(table, clock, data, vdd, early=0.625, late=0.875):
+    """Cycles whose bit differs between two points of the clock-low half.
+
+    A latched decision changes only just after the rising clock edge, so a bit that
+    reads differently at the early and the late point changed inside the cycle.
+    """
+    early_bits, _ = sample_cycles(table, clock, data, vdd, phase=early)
+    late_bits, _ = sample_cycles(table, clock, data, vdd, phase=late)
+    count = min(len(early_bits), len(late_bits))
+    return int(np.sum(early_bits[:count] != late_bits[:count]))
+
+
 def segments(values, threshold):
     """Runs of consecutive cycles where values > threshold (sign +1) or < -threshold (sign -1).
 

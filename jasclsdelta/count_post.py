@@ -3,7 +3,7 @@
 import os
 import sys
 
-from jasclsdelta.bitstream import MeasurementError, read_table, sample_cycles, segments
+from jasclsdelta.bitstream import MeasurementError, read_table, sample_cycles, segments, unstable_cycles
 
 TABLE = "dc_test.txt"
 CLOCK, DATA, SELECT = "v(clk)", "v(dout)", "v(dc_test)"
@@ -21,7 +21,7 @@ def count_ones(path, vdd, wait=WAIT_CYCLES, cycles=COUNT_CYCLES):
     _, first, length = runs[0]
     if length < wait + cycles:
         raise MeasurementError(f"test select high for {length} cycles, need {wait + cycles}")
-    return int(bits[first + wait:first + wait + cycles].sum())
+    return int(bits[first + wait:first + wait + cycles].sum()), unstable_cycles(table, CLOCK, DATA, vdd)
 
 
 def main():
@@ -29,12 +29,13 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     print(f"count_post: reading {os.path.join(folder, TABLE)} at vdd {vdd} V")
     try:
-        count = count_ones(os.path.join(folder, TABLE), vdd)
+        count, unstable = count_ones(os.path.join(folder, TABLE), vdd)
     except MeasurementError as error:
         print(f"count_post: error: {error}", file=sys.stderr)
         return 1
     print(f"count = {count}")
     print(f"count_error = {abs(count - 768)}")
+    print(f"unstable_cycles = {unstable}")
     return 0
 
 

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from jasclsdelta.bitstream import MeasurementError, read_table, sample_cycles, segments
+from jasclsdelta.bitstream import MeasurementError, read_table, sample_cycles, segments, unstable_cycles
 from jasclsdelta.sinc2 import SETTLE_CYCLES, dc_gain, resolution, weights
 
 TABLE = "modulator_dc.txt"
@@ -40,7 +40,7 @@ def measure(path, vdd):
     if abs(high + low) > 0.01 * high:
         raise MeasurementError(f"input levels {high:.4f} and {low:.4f} FS are not symmetric")
     gain, offset = dc_gain(positive, negative, (high - low) / 2)
-    return gain, offset, high, low
+    return gain, offset, high, low, unstable_cycles(table, CLOCK, DATA, vdd)
 
 
 def main():
@@ -48,7 +48,7 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     print(f"dc_post: reading {os.path.join(folder, TABLE)} at vdd {vdd} V")
     try:
-        gain, offset, high, low = measure(os.path.join(folder, TABLE), vdd)
+        gain, offset, high, low, unstable = measure(os.path.join(folder, TABLE), vdd)
     except MeasurementError as error:
         print(f"dc_post: error: {error}", file=sys.stderr)
         return 1
@@ -58,6 +58,7 @@ def main():
     print(f"gain_error_pct = {abs(gain - 1) * 100:.4f}")
     print(f"offset_pct = {offset * 100:.4f}")
     print(f"gain_step_pct = {resolution() / (high - low) * 100:.4f}")
+    print(f"unstable_cycles = {unstable}")
     return 0
 
 

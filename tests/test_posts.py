@@ -6,7 +6,9 @@ import sys
 
 import pytest
 
-from jasclsdelta.bitstream import MeasurementError
+import numpy as np
+
+from jasclsdelta.bitstream import MeasurementError, read_table, unstable_cycles
 from jasclsdelta.count_post import count_ones
 from jasclsdelta.dc_post import measure
 
@@ -19,7 +21,8 @@ def case(name):
 
 
 def test_dc_gain_of_known_table():
-    gain, offset, high, low = measure(case("dc_gain_two.txt"), 1.8)
+    gain, offset, high, low, unstable = measure(case("dc_gain_two.txt"), 1.8)
+    assert unstable == 0
     assert high == pytest.approx(0.25) and low == pytest.approx(-0.25)
     assert gain == pytest.approx(2.0, abs=1e-12)
     assert offset == pytest.approx(0.0, abs=1e-12)
@@ -52,8 +55,21 @@ def test_missing_column_fails():
 
 
 def test_count_skips_the_wait():
-    assert count_ones(case("count_512.txt"), 1.8) == 512
-    assert count_ones(case("count_512.txt"), 1.8, wait=0) == 544
+    assert count_ones(case("count_512.txt"), 1.8) == (512, 0)
+    assert count_ones(case("count_512.txt"), 1.8, wait=0)[0] == 544
+
+
+def test_a_bit_that_changes_late_in_its_cycle_is_counted():
+    # 32 points a cycle; the bit of cycle 3 flips at 0.8 of the cycle, between the two checks
+    period, points = 390.625e-9, 32
+    time = np.arange(8 * points) * period / points
+    phase = (time / period) % 1
+    clock = np.where((phase > 0.01) & (phase <= 0.5), 1.8, 0.0)
+    dout = np.where((time > 3.8 * period) & (time < 4.05 * period), 1.8, 0.0)
+    table = {"time": time, "v(clk)": clock, "v(dout)": dout}
+    assert unstable_cycles(table, "v(clk)", "v(dout)", 1.8) == 1
+    table["v(dout)"] = np.zeros_like(time)
+    assert unstable_cycles(table, "v(clk)", "v(dout)", 1.8) == 0
 
 
 def test_post_exits_nonzero_on_missing_table(tmp_path):
