@@ -54,7 +54,7 @@ def rising_edges(time, wave, threshold):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def sample_cycles(table, clock, data, vdd, select=None, phase=0.75, margin=0.2):
+def sample_cycles(table, clock, data, vdd, select=None, phase=0.75, margin=0.2, strict=True):
     """One bit a clock cycle, read from data at the given fraction of each cycle.
 
     Each rising clock edge starts a cycle. Phase 0.75 is the middle of
@@ -76,6 +76,8 @@ def sample_cycles(table, clock, data, vdd, select=None, phase=0.75, margin=0.2):
     edges = edges[edges + phase * nominal <= time[-1]]
     points = edges + phase * nominal
     levels = np.interp(points, time, table[data])
+    if not strict:
+        return levels, None
     low, high = (0.5 - margin) * vdd, (0.5 + margin) * vdd
     undecided = np.nonzero((levels > low) & (levels < high))[0]
     if len(undecided):
@@ -97,10 +99,16 @@ def unstable_cycles(table, clock, data, vdd, early=0.625, late=0.875):
     A latched decision changes only just after the rising clock edge, so a bit that
     reads differently at the early and the late point changed inside the cycle.
     """
-    early_bits, _ = sample_cycles(table, clock, data, vdd, phase=early)
-    late_bits, _ = sample_cycles(table, clock, data, vdd, phase=late)
-    count = min(len(early_bits), len(late_bits))
-    return int(np.sum(early_bits[:count] != late_bits[:count]))
+    early_levels, _ = sample_cycles(table, clock, data, vdd, phase=early, strict=False)
+    late_levels, _ = sample_cycles(table, clock, data, vdd, phase=late, strict=False)
+    count = min(len(early_levels), len(late_levels))
+
+    # a level between the thresholds means the bit moved between two table points
+    def logic(levels):
+        return np.where(levels >= 0.7 * vdd, 1, np.where(levels <= 0.3 * vdd, 0, -1))
+
+    early_bits, late_bits = logic(early_levels[:count]), logic(late_levels[:count])
+    return int(np.sum((early_bits != late_bits) | (early_bits < 0) | (late_bits < 0)))
 
 
 def segments(values, threshold):

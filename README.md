@@ -28,7 +28,9 @@ Run the unit tests and then the whole sign-off (this is what CI runs):
 
     make check
 
-While designing, run one bench at one corner with `make sim BENCH=integrator CORNER=ss_cold`.
+While designing, run one bench at one corner with `make sim BENCH=integrator CORNER=ss_cold`. The modulator benches take about 10 to 20 CPU-minutes a run, and `make modulator` runs four of them (the typical corner and three mismatch samples).
+
+The datasheet is in `doc/datasheet.rst`, the design review of the plan in `doc/design_review.rst`, and the design failures met so far, with their causes and fixes, in `doc/design_notes.rst`.
 
 ## Pins
 
