@@ -60,3 +60,68 @@ Blocks
      - StrongARM latch with buffered outputs into a NAND SR latch
    * - Clock generator
      - Non-overlapping phases with bottom-plate copies, one current-starved delay for the estimation subphase of both phases, cls_off, DAC and DC-test decoding, and the comparator clock
+
+Performance
+-----------
+
+The table gives the schematic figures of the ``.ci/run`` named in the README, at the three sign-off corners. tt is 1.8 V and 27 C, ss_cold the slow process at 1.62 V and -40 C with resistors and capacitors high, and ff_hot the fast process at 1.98 V and 85 C with resistors and capacitors low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Integrator effective gain, CLS on
+     - 72.7 dB
+     - 77.8 dB
+     - 67.9 dB
+   * - Integrator gain, CLS off
+     - 46.7 dB
+     - 46.3 dB
+     - 46.4 dB
+   * - Largest OTA output excursion from vcm at the end of p1e, p1l, p2e, p2l (0.55 V state)
+     - 476, 13, 553, 13 mV
+     - 555, 23, 562, 24 mV
+     - 547, 14, 556, 34 mV
+   * - Estimate error of a 0.37 V per side step at the end of p2e
+     - 2.6 mV
+     - 2.8 mV
+     - 4.9 mV
+   * - Change of the output between the end of phase 2 and the next stage's sampling instant
+     - 31.5 mV
+     - 29.6 mV
+     - 155 mV
+   * - Estimation subphase t_e, non-overlap gap
+     - 78.3 ns, 3.9 ns
+     - 94.5 ns, 4.0 ns
+     - 72.7 ns, 4.4 ns
+   * - OTA differential, common-mode and hold-phase margins
+     - 97, 108, 76 deg
+     - 88, 95, 51 deg
+     - 94, 99, 80 deg
+   * - OTA open-loop gain, unity-gain frequency in the integrating phase
+     - 42.2 dB, 18.6 MHz
+     - 41.9 dB, 30.4 MHz
+     - 41.7 dB, 18.3 MHz
+   * - Resonator coefficient g
+     - 1/566
+     - 1/605
+     - 1/796
+   * - Comparator decision at 1 mV, kickback
+     - 0.71 ns, 2.6 mV
+     - 1.26 ns, 1.9 mV
+     - 0.53 ns, 3.5 mV
+   * - Modulator DC gain error (nominal)
+     - 0.185 %
+     - see below
+     - see below
+   * - Power
+     - 0.580 mW
+     - 0.47 mW (sample 1)
+     - 0.73 mW (sample 1)
+
+The change of the output during phase 1 includes a cycle right after a large step, which the level-shift subphase has not finished correcting by the end of phase 2. At ff_hot it reaches 155 mV and needs a look before the corners are closed.
+
+In the three mismatch samples the DC gain error is 0.37, 0.62 and 0.56 % at tt and 0.31, 1.05 and 2.53 % at ff_hot, so the 1 % limit at every corner is not met yet. At ss_cold the DC-gain measurement of every mismatch sample fails, because one to three bits of the bitstream change at the sample point inside phase 2. The same kind of change inside phase 2, away from the sample point, was counted in 7 to 12 cycles of 400 at tt. This is open and is described in the design notes.

@@ -40,7 +40,7 @@ Last cycle lost at the end of the table
    The first DC-gain post script counted a cycle only between two rising clock edges. The last edge lay a few ns before the end of the transient, and the linearized table (one point every eighth of a period) held no point after it, so the negative run had 199 of the 200 cycles needed and the measurement failed. Each rising edge now starts a cycle, which counts once its sample point lies inside the table.
 
 SR latch flipping while the comparator resets
-   In the first modulator transients the bitstream changed a few times in every 400 cycles in the middle of phase 2, while the comparator was in reset and both SR latch inputs stayed high. The flips came at the CLS subphase edges, where the second integrator's outputs step by about 0.1 V in a nanosecond. They went away with gear integration, with reltol=1e-4 and with a damped trapezoidal rule (xmu=0.45) in an 8-cycle window that held one of them, so they are an artefact of plain trapezoidal integration on the bistable latch, not of the circuit. Gear cost twice the CPU time and reltol=1e-4 two and a half times, while xmu=0.45 cost nothing extra. The modulator benches run with xmu=0.45, and their post scripts print ``unstable_cycles``, the number of cycles in which the bitstream changed inside the clock-low half, so that a flip that remains is seen.
+   In the first modulator transients the bitstream changed a few times in every 400 cycles in the middle of phase 2, while the comparator was in reset and both SR latch inputs stayed high. The flips came at the CLS subphase edges, where the second integrator's outputs step by about 0.1 V in a nanosecond. They went away with gear integration, with reltol=1e-4 and with a damped trapezoidal rule (xmu=0.45) in an 8-cycle window that held one of them, so they are an artefact of plain trapezoidal integration on the bistable latch, not of the circuit. Gear cost twice the CPU time and reltol=1e-4 two and a half times, while xmu=0.45 cost nothing extra. The modulator benches run with xmu=0.45, and their post scripts print ``unstable_cycles``, the number of cycles in which the bitstream changed inside the clock-low half. Over the whole 400-cycle run the damped rule did not remove them all: the tt runs of the ``modulator_dc`` bench still showed 7 to 12 such cycles. Gear integration would double the CI time, so the flips stay visible in that figure and remain open, and their cause in the circuit (as against the solver) is not settled.
 
 State that grows at the small held level
    The first integrator bench printed the gain from the larger of the two pole errors, and the pole error at the 0.1 V state came out negative (the state grew by about 2.3e-4 a cycle) while the 0.55 V state decayed by 1.3e-5 a cycle. The signal-dependent part of the charge injection does not cancel in the difference of the two decays, and at the small state it outweighs the leakage. A growing state is as far from an ideal integrator as a decaying one, so the bench now takes the larger magnitude, which gives about 73 dB at tt instead of 98 dB.
@@ -50,3 +50,12 @@ Held states set 0.4 V off
 
 Transient CPU time
    The first 400-cycle modulator transient took about 13 CPU-minutes at tt, against a plan of 3. About 460 MOSFETs cost 1.2 ms an iteration at about 7 iterations a time point. Repeated unit devices in the OTA and the bias mirrors were merged into single devices of the same total size, which keeps the mismatch statistics, and cut the time by about a quarter.
+
+Open at the end of the first cut
+--------------------------------
+
+DC gain over mismatch at ff_hot
+   Two of the three ff_hot mismatch samples of the ``modulator_dc`` bench missed the 1 % limit (1.05 and 2.53 %, with offsets of 0.73 and 1.16 % of full scale), while the tt samples stayed within 0.62 %. The cause has not been looked for yet.
+
+Bits that change inside phase 2 at ss_cold
+   At ss_cold every mismatch sample had one to three bits that were changing at the sample point in the middle of the clock-low half, so the DC-gain measurement refuses the bitstream. This is the same behaviour as the unstable cycles above.

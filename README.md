@@ -14,7 +14,30 @@ Every block is a hand-written SPICE subcircuit in `circuit/` on the kit's device
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from a schematic simulation on the kit's models, in the `.ci/run` of commit ffee836 (`signoff run`, nominal unless a mismatch sample is named), the last one run here. No layout is drawn and no model is built yet, so no figure is extracted or from the model. Rows not met, and parts not built, are listed in `signoff/pending`.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Integrator effective gain, CLS on (`integrator.gain_db`) | >= 60 dB (extracted) | 72.7 dB | 77.8 dB | 67.9 dB |
+| Integrator gain, CLS off (`integrator.gain_cls_off_db`) | reported | 46.7 dB | 46.3 dB | 67.9 dB_OFF |
+| OTA phase margin, integrating phase | >= 60 deg | 97.3 deg | 88.2 deg | 94.0 deg |
+| OTA common-mode loop phase margin | >= 60 deg | 107.8 deg | 95.1 deg | 99.4 deg |
+| OTA hold-phase margin (own row) | >= 45 deg | 75.8 deg | 51.4 deg | 80.4 deg |
+| Modulator DC gain error, typical | <= 0.5 % | 0.185 % | | |
+| Modulator DC gain error, three mismatch samples | <= 1 % | 0.37, 0.62, 0.56 % | measurement fails in all three (a bit changes at the sample point) | 0.31, 1.05, 2.53 % |
+| Power, without the bench reference and clock | <= 1.0 mW | 0.580 mW | | |
+| Resonator coefficient g (own row) | 1/1300 to 1/500 | 1/566 | 1/605 | 1/796 |
+| Comparator decision at 1 mV (own row) | <= 20 ns | 0.71 ns | 1.26 ns | 0.53 ns |
+| DC-test count of 1,024 (own row) | 760 to 776 | DCT_COUNT | not run | not run |
+| DC-test summing-node common mode from vcm (own row) | <= 50 mV | DCT_CM | not run | not run |
+| SNDR at -6 dBFS, DR, model agreement | 76 dB, 78 dB, 0.3 % | model not built | | |
+| Test counter bench, reset, routing, slack | 0, 0, 0, >= 0 ns | not built | | |
+
+Offset is untrimmed and only reported: -0.02 % of full scale at tt, and up to 0.49 % in the tt mismatch samples. The bitstream's weighted means at tt follow the input (about +0.25 and -0.25 FS). With CLS on the integrator's pole error is 1.3e-5 a cycle at a held state of 0.55 V per side and -2.3e-4 (a slow growth) at 0.1 V; with CLS off it is 4.6e-3.
+
+The modulator benches print `unstable_cycles`, the cycles in which the bitstream changed inside the clock-low half. It was 7 to 12 in 400 cycles at tt, and at ss_cold every mismatch sample had one to three bits that changed at the sample point, so their measurement fails. With two ff_hot samples above 1 % as well, the row `dc_gain_corners` is open (see the design notes).
+
+A 400-cycle modulator transient (the `modulator_dc` bench, 408 cycles with the supply ramp) took about 10 CPU-minutes at tt (the ngspice processes of the CI run, eight at a time on this 8-core machine), against a plan of 3. The corners beyond tt, ss_cold and ff_hot (ss hot, ff at low supply, passives against transistors) have not been run.
 
 ## Using it
 
