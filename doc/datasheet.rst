@@ -117,6 +117,10 @@ The table gives the schematic figures of the ``.ci/run`` named in the README, at
      - 0.185 %
      - see below
      - see below
+   * - DC-test count of 1,024 (768 ideal), summing-node common mode from vcm
+     - 767, 0.11 mV
+     - not run
+     - not run
    * - Power
      - 0.580 mW
      - 0.47 mW (sample 1)

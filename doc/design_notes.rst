@@ -59,3 +59,6 @@ DC gain over mismatch at ff_hot
 
 Bits that change inside phase 2 at ss_cold
    At ss_cold every mismatch sample had one to three bits that were changing at the sample point in the middle of the clock-low half, so the DC-gain measurement refuses the bitstream. This is the same behaviour as the unstable cycles above.
+
+Summing-node common mode below a millivolt
+   The DC-test bench prints the first integrator's summing-node common mode from vcm in millivolts. It came out at 0.11 mV, and the sign-off took so small a value for a figure printed without its unit prefix and failed the row. The bench now declares that figure as printed in millivolts.

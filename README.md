@@ -28,14 +28,14 @@ Every figure below is from a schematic simulation on the kit's models, in the `.
 | Power, without the bench reference and clock | <= 1.0 mW | 0.580 mW | | |
 | Resonator coefficient g (own row) | 1/1300 to 1/500 | 1/566 | 1/605 | 1/796 |
 | Comparator decision at 1 mV (own row) | <= 20 ns | 0.71 ns | 1.26 ns | 0.53 ns |
-| DC-test count of 1,024 (own row) | 760 to 776 | DCT_COUNT | not run | not run |
-| DC-test summing-node common mode from vcm (own row) | <= 50 mV | DCT_CM | not run | not run |
+| DC-test count of 1,024 (own row) | 760 to 776 | 767 | not run | not run |
+| DC-test summing-node common mode from vcm (own row) | <= 50 mV | 0.11 mV | not run | not run |
 | SNDR at -6 dBFS, DR, model agreement | 76 dB, 78 dB, 0.3 % | model not built | | |
 | Test counter bench, reset, routing, slack | 0, 0, 0, >= 0 ns | not built | | |
 
 Offset is untrimmed and only reported: -0.02 % of full scale at tt, and up to 0.49 % in the tt mismatch samples. The bitstream's weighted means at tt follow the input (about +0.25 and -0.25 FS). With CLS on the integrator's pole error is 1.3e-5 a cycle at a held state of 0.55 V per side and -2.3e-4 (a slow growth) at 0.1 V; with CLS off it is 4.6e-3.
 
-The modulator benches print `unstable_cycles`, the cycles in which the bitstream changed inside the clock-low half. It was 7 to 12 in 400 cycles at tt, and at ss_cold every mismatch sample had one to three bits that changed at the sample point, so their measurement fails. With two ff_hot samples above 1 % as well, the row `dc_gain_corners` is open (see the design notes).
+The modulator benches print `unstable_cycles`, the cycles in which the bitstream changed inside the clock-low half. It was 7 to 12 in 400 cycles at tt and 36 in the 1,088 cycles of the DC-test transient, and at ss_cold every mismatch sample had one to three bits that changed at the sample point, so their measurement fails. With two ff_hot samples above 1 % as well, the row `dc_gain_corners` is open (see the design notes).
 
 A 400-cycle modulator transient (the `modulator_dc` bench, 408 cycles with the supply ramp) took about 10 CPU-minutes at tt (the ngspice processes of the CI run, eight at a time on this 8-core machine), against a plan of 3. The corners beyond tt, ss_cold and ff_hot (ss hot, ff at low supply, passives against transistors) have not been run.
 
