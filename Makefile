@@ -1,10 +1,11 @@
 # jasclsdelta
 
 CONFIG := signoff/jasclsdelta.toml
+DRAWN := signoff/integrator.toml
 CORNER ?= tt
 BENCH ?= modulator_dc
 
-.PHONY: setup modulator sim unit check cases clean
+.PHONY: setup modulator sim unit gds png check crossings dc-test-count cases clean
 
 setup:
 	@scripts/install
@@ -20,9 +21,26 @@ sim: setup
 unit: setup
 	python3 -m pytest -q tests
 
-# unit tests, then the whole sign-off
-check: unit
-	signoff run $(CONFIG)
+# drawn integrator and its LVS netlist without wire estimates
+gds:
+	python3 layout/integrator.py
+	python3 scripts/lvs_netlist.py
+
+png: gds
+	python3 scripts/layout_png.py
+
+# unit tests, then both sign-off configurations side by side
+check: unit gds
+	@mkdir -p build; status=0; \
+	signoff run $(DRAWN) > build/integrator_signoff.log 2>&1 & drawn=$$!; \
+	signoff run $(CONFIG) || status=1; \
+	wait $$drawn || status=1; \
+	cat build/integrator_signoff.log; \
+	exit $$status
+
+# block benches at the corners outside CI, table in doc/crossings.rst
+crossings: setup
+	python3 scripts/crossings.py
 
 cases:
 	python3 tests/cases/make_cases.py
