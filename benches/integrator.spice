@@ -1,14 +1,20 @@
 Integrator pole error with and without CLS
-* Three integrators under test, each loaded by a next stage: CLS on at held states of
-* 0.55 V and 0.1 V per side, and CLS off at 0.55 V (trk tied high and ser low, as the
-* clock generator decodes cls_off). The decision q is low through the supply ramp and the
-* two set cycles and high after them, so every integrator then holds its state with zero
-* net charge (x = +FS with dp). The pole error comes from the difference of the positive
-* and the negative decay, which cancels the drift from charge injection.
+* Three integrators under test, each loaded by the next stage's two sampling branches:
+* CLS on at held states of 0.55 V and 0.1 V per side, and CLS off at 0.55 V (trk tied high
+* and ser low, as the clock generator decodes cls_off). The decision q is low through the
+* supply ramp and the two set cycles and high after them, so every integrator then holds
+* its state with zero net charge (x = +FS with dp). The pole error comes from the
+* difference of the positive and the negative decay, which cancels the drift from charge
+* injection.
 * The DAC acts while the supply ramps (phase 2 is static then), which adds +0.4 V to
-* every state, so the set cycles aim 0.4 V short.
-.param period=390.625n ramp=8 hold=100
-.param tstop={(ramp+205.25)*period+10n}
+* every differential state, so the set cycles aim 0.4 V short.
+.param period=390.625n ramp=8 first=3 decay=12
+.param second={first+decay+5}
+.param tstop={(ramp+second+decay+1.25)*period+10n}
+
+* Tighten the solver, because a pole error near 1e-4 a cycle moves the held state by a
+* fraction of a millivolt over the decay. The default reltol of 1e-3 read 9 dB low at tt.
+.options klu reltol=2e-4
 
 * supply, references and bias ramp up together
 vsup vdd 0 pwl(0 0 {ramp*period} {vdd})
@@ -18,13 +24,11 @@ vrn_src vrefn_s 0 pwl(0 0 {ramp*period} {vdd/2-0.4})
 rcm vcm_s vcm 50
 rrp vrefp_s vrefp 50
 rrn vrefn_s vrefn 50
+rhold vcm_s hold 50
 ibc vdd ibc pwl(0 0 {ramp*period} 5u)
 iba vdd iba pwl(0 0 {ramp*period} 10u)
 ibb vdd ibb pwl(0 0 {ramp*period} 10u)
 ibd vdd ibd pwl(0 0 {ramp*period} 10u)
-ila vdd ila pwl(0 0 {ramp*period} 5u)
-ilb vdd ilb pwl(0 0 {ramp*period} 5u)
-ilc vdd ilc pwl(0 0 {ramp*period} 5u)
 
 * clock; q low in cycles 0 and 1, then high, changing early in phase 1
 vclk clk_s 0 pulse(0 {vdd} {(ramp+0.25)*period} 1n 1n {period/2-1n} {period})
@@ -35,16 +39,18 @@ rcls 0 cls_off 1k
 rdct 0 dc_test 1k
 
 * inputs, one value a cycle from mid phase 2 of the cycle before
-* large state: +0.55 V per side after two cycles, then -0.55 V after three
+* Three step cycles after the first decay take each state to its negative.
+.param tstep={(ramp+first+decay+1)*period} tback={(ramp+first+decay+4)*period}
+* large state: +0.55 V per side after two cycles, then -0.55 V
 vxap xa_p 0 pwl(0 0 {ramp*period} {vdd/2-0.05} {(ramp+2)*period} {vdd/2-0.05} {(ramp+2)*period+1n} {vdd/2+0.4}
-+ {(ramp+102)*period} {vdd/2+0.4} {(ramp+102)*period+1n} {vdd/2-0.33333} {(ramp+105)*period} {vdd/2-0.33333} {(ramp+105)*period+1n} {vdd/2+0.4})
++ {tstep} {vdd/2+0.4} {tstep+1n} {vdd/2-0.33333} {tback} {vdd/2-0.33333} {tback+1n} {vdd/2+0.4})
 vxan xa_n 0 pwl(0 0 {ramp*period} {vdd/2+0.05} {(ramp+2)*period} {vdd/2+0.05} {(ramp+2)*period+1n} {vdd/2-0.4}
-+ {(ramp+102)*period} {vdd/2-0.4} {(ramp+102)*period+1n} {vdd/2+0.33333} {(ramp+105)*period} {vdd/2+0.33333} {(ramp+105)*period+1n} {vdd/2-0.4})
-* small state: +0.1 V per side after two cycles, then -0.1 V after three
++ {tstep} {vdd/2-0.4} {tstep+1n} {vdd/2+0.33333} {tback} {vdd/2+0.33333} {tback+1n} {vdd/2-0.4})
+* small state: +0.1 V per side after two cycles, then -0.1 V
 vxbp xb_p 0 pwl(0 0 {ramp*period} {vdd/2-0.5} {(ramp+2)*period} {vdd/2-0.5} {(ramp+2)*period+1n} {vdd/2+0.4}
-+ {(ramp+102)*period} {vdd/2+0.4} {(ramp+102)*period+1n} {vdd/2+0.26667} {(ramp+105)*period} {vdd/2+0.26667} {(ramp+105)*period+1n} {vdd/2+0.4})
++ {tstep} {vdd/2+0.4} {tstep+1n} {vdd/2+0.26667} {tback} {vdd/2+0.26667} {tback+1n} {vdd/2+0.4})
 vxbn xb_n 0 pwl(0 0 {ramp*period} {vdd/2+0.5} {(ramp+2)*period} {vdd/2+0.5} {(ramp+2)*period+1n} {vdd/2-0.4}
-+ {(ramp+102)*period} {vdd/2-0.4} {(ramp+102)*period+1n} {vdd/2-0.26667} {(ramp+105)*period} {vdd/2-0.26667} {(ramp+105)*period+1n} {vdd/2-0.4})
++ {tstep} {vdd/2-0.4} {tstep+1n} {vdd/2-0.26667} {tback} {vdd/2-0.26667} {tback+1n} {vdd/2-0.4})
 ra1 xa_p ina_p 100
 ra2 xa_n ina_n 100
 rb1 xb_p inb_p 100
@@ -57,16 +63,26 @@ xcg clk cls_off dc_test q ibc p1 p1b p1d p1db p2 p2b p2d p2db trk trkb ser serb 
 
 * CLS on
 xdut_a ina_p ina_n vcm vcm ya_p ya_n vrefp vrefn vcm iba p1 p1b p1d p1db p2 p2b p2d p2db trk trkb ser serb dp dpb dn dnb smp smpb tst tstb vdd 0 integrator
-xload_a ya_p ya_n vcm vcm za_p za_n vrefp vrefn vcm ila p1 p1b p1d p1db p2 p2b p2d p2db trk trkb ser serb dp dpb dn dnb p1d p1db 0 vdd vdd 0 integrator
 xdut_b inb_p inb_n vcm vcm yb_p yb_n vrefp vrefn vcm ibb p1 p1b p1d p1db p2 p2b p2d p2db trk trkb ser serb dp dpb dn dnb smp smpb tst tstb vdd 0 integrator
-xload_b yb_p yb_n vcm vcm zb_p zb_n vrefp vrefn vcm ilb p1 p1b p1d p1db p2 p2b p2d p2db trk trkb ser serb dp dpb dn dnb p1d p1db 0 vdd vdd 0 integrator
 
 * CLS off
 xdut_c inc_p inc_n vcm vcm yc_p yc_n vrefp vrefn vcm ibd p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 0 vdd dp dpb dn dnb smp smpb tst tstb vdd 0 integrator
-xload_c yc_p yc_n vcm vcm zc_p zc_n vrefp vrefn vcm ilc p1 p1b p1d p1db p2 p2b p2d p2db trk trkb ser serb dp dpb dn dnb p1d p1db 0 vdd vdd 0 integrator
+
+* next stage's sampling branches
+* Wired as the second integrator's inputs (resonator input on vcm, test select low). Its
+* summing nodes are held at vcm by the bench, in place of its amplifier.
+xnext_ap ya_p hold vcm vrefp vrefn vrefp vcm vcm p1 p1b p2 p2b p1d p1db p2d p2db dp dpb dn dnb p1d p1db 0 vdd vdd 0 sampling_branch
+xnext_an ya_n hold vcm vrefn vrefp vcm vrefn vcm p1 p1b p2 p2b p1d p1db p2d p2db dp dpb dn dnb p1d p1db 0 vdd vdd 0 sampling_branch
+xnext_bp yb_p hold vcm vrefp vrefn vrefp vcm vcm p1 p1b p2 p2b p1d p1db p2d p2db dp dpb dn dnb p1d p1db 0 vdd vdd 0 sampling_branch
+xnext_bn yb_n hold vcm vrefn vrefp vcm vrefn vcm p1 p1b p2 p2b p1d p1db p2d p2db dp dpb dn dnb p1d p1db 0 vdd vdd 0 sampling_branch
+xnext_cp yc_p hold vcm vrefp vrefn vrefp vcm vcm p1 p1b p2 p2b p1d p1db p2d p2db dp dpb dn dnb p1d p1db 0 vdd vdd 0 sampling_branch
+xnext_cn yc_n hold vcm vrefn vrefp vcm vrefn vcm p1 p1b p2 p2b p1d p1db p2d p2db dp dpb dn dnb p1d p1db 0 vdd vdd 0 sampling_branch
 
 .csparam period={period}
 .csparam ramp={ramp}
+.csparam first={first}
+.csparam second={second}
+.csparam decay={decay}
 .csparam half={vdd/2}
 .tran {period/8} {tstop}
 .control
@@ -78,8 +94,9 @@ let yb = v(yb_p) - v(yb_n)
 let yc = v(yc_p) - v(yc_n)
 let vo = max(abs(v(xdut_a.vop) - v(vcm)), abs(v(xdut_a.von) - v(vcm)))
 
-* clock generator timing in cycle 50
-let t = (ramp + 50.25)*period - 10n
+* clock generator timing in the middle of the first decay
+let held = first + floor(decay/2)
+let t = (ramp + held + 0.25)*period - 10n
 meas tran p2_fall when v(p2)=$&half fall=1 td=$&t > /dev/null
 meas tran p1_rise when v(p1)=$&half rise=1 td=$&t > /dev/null
 meas tran trk_rise when v(trk)=$&half rise=1 td=$&t > /dev/null
@@ -87,20 +104,20 @@ let t = trk_rise + 10n
 meas tran trk_fall when v(trk)=$&half fall=1 td=$&t > /dev/null
 let gap_ns = (p1_rise - p2_fall)*1e9
 let te_ns = (trk_fall - trk_rise)*1e9
-let edge = trk_rise - (ramp + 50.25)*period
+let edge = trk_rise - (ramp + held + 0.25)*period
 echo "gap_ns = $&gap_ns"
 echo "te_ns = $&te_ns"
 
-* state at the end of phase 2 of cycles 3, 101, 106 and 204
+* state at the end of phase 2 at both ends of each decay
+let end1 = (ramp + first + 1.25)*period - 2n
+let end2 = (ramp + first + decay + 1.25)*period - 2n
+let end3 = (ramp + second + 1.25)*period - 2n
+let end4 = (ramp + second + decay + 1.25)*period - 2n
 foreach name ya yb yc
-  let t = (ramp + 4.25)*period - 2n
-  meas tran {$name}_1 find {$name} at=$&t > /dev/null
-  let t = (ramp + 102.25)*period - 2n
-  meas tran {$name}_2 find {$name} at=$&t > /dev/null
-  let t = (ramp + 107.25)*period - 2n
-  meas tran {$name}_3 find {$name} at=$&t > /dev/null
-  let t = (ramp + 205.25)*period - 2n
-  meas tran {$name}_4 find {$name} at=$&t > /dev/null
+  meas tran {$name}_1 find {$name} at=$&end1 > /dev/null
+  meas tran {$name}_2 find {$name} at=$&end2 > /dev/null
+  meas tran {$name}_3 find {$name} at=$&end3 > /dev/null
+  meas tran {$name}_4 find {$name} at=$&end4 > /dev/null
 end
 
 let state_large_mv = (ya_1 - ya_3)/4*1e3
@@ -109,10 +126,13 @@ echo "state_large_mv = $&state_large_mv"
 echo "state_small_mv = $&state_small_mv"
 
 * pole error from the two decays: slope = -alpha*y + drift
-let cycles = 98
-let alpha_a = -((ya_2 - ya_1) - (ya_4 - ya_3))/cycles/((ya_1 + ya_2 - ya_3 - ya_4)/2)
-let alpha_b = -((yb_2 - yb_1) - (yb_4 - yb_3))/cycles/((yb_1 + yb_2 - yb_3 - yb_4)/2)
-let alpha_c = -((yc_2 - yc_1) - (yc_4 - yc_3))/cycles/((yc_1 + yc_2 - yc_3 - yc_4)/2)
+let alpha_a = -((ya_2 - ya_1) - (ya_4 - ya_3))/decay/((ya_1 + ya_2 - ya_3 - ya_4)/2)
+let alpha_b = -((yb_2 - yb_1) - (yb_4 - yb_3))/decay/((yb_1 + yb_2 - yb_3 - yb_4)/2)
+let alpha_c = -((yc_2 - yc_1) - (yc_4 - yc_3))/decay/((yc_1 + yc_2 - yc_3 - yc_4)/2)
+let drift_large_uv = ((ya_2 - ya_1) + (ya_4 - ya_3))/2/decay/2*1e6
+let drift_small_uv = ((yb_2 - yb_1) + (yb_4 - yb_3))/2/decay/2*1e6
+echo "drift_large_uv = $&drift_large_uv"
+echo "drift_small_uv = $&drift_small_uv"
 * a state that grows is as far from an ideal integrator as one that decays
 let alpha_on = max(abs(alpha_a), abs(alpha_b))
 let alpha_off = abs(alpha_c)
@@ -130,13 +150,17 @@ end
 echo "gain_db = $&gain_db"
 echo "gain_cls_off_db = $&gain_cls_off_db"
 
-* OTA output at the end of each subphase, large state, cycles 50 and 150 (held) and 103 (step)
+* OTA output at the end of each subphase, large state, in both decays and in the step
 let vo_p1e = 0
 let vo_p1l = 0
 let vo_p2e = 0
 let vo_p2l = 0
-foreach cycle 50 103 150
-  let start = (ramp + $cycle + 0.25)*period
+let cycles = vector(3)
+let cycles[0] = held
+let cycles[1] = first + decay + 2
+let cycles[2] = second + floor(decay/2)
+foreach index 0 1 2
+  let start = (ramp + cycles[$index] + 0.25)*period
   let t = start + edge + te_ns*1e-9 - 1n
   meas tran v1 find vo at=$&t > /dev/null
   let vo_p1e = max(vo_p1e, v1)
@@ -159,8 +183,8 @@ echo "vo_p1l_mv = $&vo_p1l_mv"
 echo "vo_p2e_mv = $&vo_p2e_mv"
 echo "vo_p2l_mv = $&vo_p2l_mv"
 
-* estimate error of the 0.37 V per side step in cycle 103
-let start = (ramp + 103.25)*period
+* estimate error of the 0.37 V per side step in the middle step cycle
+let start = (ramp + cycles[1] + 0.25)*period
 let t = start + period/2 + edge + te_ns*1e-9 - 1n
 meas tran ye find ya at=$&t > /dev/null
 let t = start + period - 2n
@@ -168,16 +192,35 @@ meas tran yl find ya at=$&t > /dev/null
 let step_error_mv = abs(ye - yl)/2*1e3
 echo "step_error_mv = $&step_error_mv"
 
-* sampled state on the next stage: end of phase 1 against the end of the phase 2 before
+* sampled state on the next stage: y where p1 falls against y where the p2 before fell
+* The next stage's top plate opens at p1's fall and fixes its charge there.
 let sample_error = 0
-foreach cycle 50 104 150
-  let start = (ramp + $cycle + 0.25)*period
-  meas tran y_before find ya at=$&start > /dev/null
-  meas tran p1d_fall when v(p1d)=$&half fall=1 td=$&start > /dev/null
-  meas tran y_sampled find ya at=$&p1d_fall > /dev/null
-  let sample_error = max(sample_error, abs(y_sampled - y_before)/2)
+let worst_cycle = 0
+let worst_state = 0
+foreach name ya yb
+  let cycle = first + 1
+  while cycle <= second + decay
+    if cycle > first + decay
+      if cycle <= second
+        let cycle = second + 1
+      end
+    end
+    let start = (ramp + cycle + 0.25)*period - 20n
+    meas tran p2_end when v(p2)=$&half fall=1 td=$&start > /dev/null
+    meas tran p1_end when v(p1)=$&half fall=1 td=$&start > /dev/null
+    meas tran y_before find {$name} at=$&p2_end > /dev/null
+    meas tran y_sampled find {$name} at=$&p1_end > /dev/null
+    let error = abs(y_sampled - y_before)/2
+    if error > sample_error
+      let sample_error = error
+      let worst_cycle = cycle
+      let worst_state = y_before/2
+    end
+    let cycle = cycle + 1
+  end
 end
 let sample_error_mv = sample_error*1e3
+echo "sample error worst in cycle $&worst_cycle at a held state of $&worst_state V per side"
 echo "sample_error_mv = $&sample_error_mv"
 rusage time
 .endc
