@@ -1,60 +1,21 @@
 * OTA loop stability in the integrating and hold phases
 
-.param cycle=390.625n
+.param cycle=390.625n ramp=2 settle=24
+.csparam cycle={cycle}
+.csparam ramp={ramp}
+.csparam settle={settle}
+.csparam half={vdd/2}
+
+.options reltol=1e-4
 
 * Shunt every node to ground with 1e12 ohm. The unpowered start-up cell has gate-only nodes in the
 * operating point of the AC runs, and at -40 C their leakage is too small for gmin stepping.
 .option rshunt=1e12
 
-* one side of the first integrator, switches frozen by their gate levels
-.subckt loop_side sum vo y vin vref vcm top topb hold holdb trk trkb ser serb next nextb vdd vss
-* sampling capacitor and its switches
-xcs plate_s plate_b sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cs, 1 pF
-xs_top_n plate_s top sum vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs_top_p plate_s topb sum vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xs_rst_n plate_s hold vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs_rst_p plate_s holdb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xs_dac_n plate_b top vref vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs_dac_p plate_b topb vref vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xs_in_n plate_b hold vin vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs_in_p plate_b holdb vin vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* feedback and level-shift capacitors
-xcf sum y sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ Cf, 2 pF
-xcls y shift sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ C_LS, 2 pF
-
-* direct, track and series switches
-xs_dir_n vo trk y vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs_dir_p vo trkb y vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xs_trk_n shift trk vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs_trk_p shift trkb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xs_ser_n vo ser shift vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs_ser_p vo serb shift vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* next stage sampling capacitor
-xcn next_s next_b sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ next stage Cs, 1 pF
-xs_smp_n next_b next y vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs_smp_p next_b nextb y vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xs_off_n next_b nextb vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs_off_p next_b next vcm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xs_ntop_n next_s vdd vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs_ntop_p next_s vss vcm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* wire loads
-cw_sum sum vss 5f $ wire estimate
-cw_y y vss 10f $ wire estimate
-cw_vo vo vss 5f $ wire estimate
-cw_shift shift vss 3f $ wire estimate
-cw_plate_s plate_s vss 3f $ wire estimate
-cw_plate_b plate_b vss 3f $ wire estimate
-cw_next_b next_b vss 3f $ wire estimate
-.ends loop_side
-
-* Four copies of the OTA in its network, one for each injection of the two exact loop breaks.
+* The OTA in its network, with the injections of the two exact loop breaks, one active for each AC run.
 * An OTA is placed as its two halves, so that the common-mode loop can be cut between them.
 * Each output joins its network through a zero-volt source, the differential cut.
 .subckt loop_copy level_bias vcm_s vref_s vrefn_s vin_s gate_top_s gate_topb_s gate_hold_s gate_holdb_s gate_trk_s gate_trkb_s gate_ser_s gate_serb_s gate_next_s gate_nextb_s vdd vss
-+ params: vi_diff=0 ii_diff=0 vi_cm=0 ii_cm=0
 * source resistances
 rcommon vcm_s vcm 50
 rreference vref_s vref 50
@@ -76,16 +37,29 @@ bbias vdd ibias i = 10u*v(level_bias)
 * OTA halves with both cuts
 xcore sump sumn corep coren cmc_core ibias vdd vss ota_core
 xcmfb corep coren cmc_fb vcm ibias hold holdb top topb vdd vss ota_cmfb
-vcut_p corep vop dc 0 ac {vi_diff}
-vcut_n coren von dc 0 ac {-vi_diff}
-icut_p 0 vop dc 0 ac {ii_diff}
-icut_n 0 von dc 0 ac {-ii_diff}
-vcut_cm cmc_fb cmc_core dc 0 ac {vi_cm}
-icut_cm 0 cmc_core dc 0 ac {ii_cm}
+vcut_p corep vop dc 0 ac 0
+vcut_n coren von dc 0 ac 0 180
+icut_p 0 vop dc 0 ac 0
+icut_n 0 von dc 0 ac 0 180
+vcut_cm cmc_fb cmc_core dc 0 ac 0
+icut_cm 0 cmc_core dc 0 ac 0
 
-* integrator network
-xsidep sumn vop yp vinp vref vcm top topb hold holdb trk trkb ser serb next nextb vdd vss loop_side
-xsiden sump von yn vinn vrefn vcm top topb hold holdb trk trkb ser serb next nextb vdd vss loop_side
+* integrator network, one side of the first integrator on each output
+* The DAC selects dp with the decision high, and the test select stays low.
+xbranch_p vinp sumn vcm vref vrefn vref vcm vcm hold holdb top topb hold holdb top topb top topb vss vdd hold holdb vss vdd vdd vss sampling_branch
+xbranch_n vinn sump vcm vrefn vref vcm vrefn vcm hold holdb top topb hold holdb top topb top topb vss vdd hold holdb vss vdd vdd vss sampling_branch
+xfeedback_p sumn yp vop vcm trk trkb ser serb vdd vss cls_feedback
+xfeedback_n sump yn von vcm trk trkb ser serb vdd vss cls_feedback
+cw_sump sump vss 5f $ the integrator's wire estimate
+cw_sumn sumn vss 5f $ the integrator's wire estimate
+cw_vop vop vss 5f $ the integrator's wire estimate
+cw_von von vss 5f $ the integrator's wire estimate
+
+* next stage's sampling branches on y, its summing nodes held at vcm
+* Sampling (next high) puts both Cs halves on y; otherwise they sit on the references.
+rhold vcm_s held 50
+xnext_p yp held vcm vref vrefn vref vcm vcm next nextb nextb next next nextb nextb next nextb next vss vdd next nextb vss vdd vdd vss sampling_branch
+xnext_n yn held vcm vrefn vref vcm vrefn vcm next nextb nextb next next nextb nextb next nextb next vss vdd next nextb vss vdd vdd vss sampling_branch
 
 * DC servo
 * Each summing node, each output y and the control node are held only by capacitors in a frozen phase.
@@ -149,42 +123,50 @@ bgate_serb gate_serb_s 0 v = v(vdd)*(1-v(level_ser))
 bgate_next gate_next_s 0 v = v(vdd)*v(level_next)
 bgate_nextb gate_nextb_s 0 v = v(vdd)*(1-v(level_next))
 
-* loop copies
-xvoltage level_bias vcm_s vref_s vrefn_s vin_s gate_top_s gate_topb_s gate_hold_s gate_holdb_s gate_trk_s gate_trkb_s gate_ser_s gate_serb_s gate_next_s gate_nextb_s vdd 0 loop_copy vi_diff=1
-xcurrent level_bias vcm_s vref_s vrefn_s vin_s gate_top_s gate_topb_s gate_hold_s gate_holdb_s gate_trk_s gate_trkb_s gate_ser_s gate_serb_s gate_next_s gate_nextb_s vdd 0 loop_copy ii_diff=1
-xcmvoltage level_bias vcm_s vref_s vrefn_s vin_s gate_top_s gate_topb_s gate_hold_s gate_holdb_s gate_trk_s gate_trkb_s gate_ser_s gate_serb_s gate_next_s gate_nextb_s vdd 0 loop_copy vi_cm=1
-xcmcurrent level_bias vcm_s vref_s vrefn_s vin_s gate_top_s gate_topb_s gate_hold_s gate_holdb_s gate_trk_s gate_trkb_s gate_ser_s gate_serb_s gate_next_s gate_nextb_s vdd 0 loop_copy ii_cm=1
+* loop copy
+xloop level_bias vcm_s vref_s vrefn_s vin_s gate_top_s gate_topb_s gate_hold_s gate_holdb_s gate_trk_s gate_trkb_s gate_ser_s gate_serb_s gate_next_s gate_nextb_s vdd 0 loop_copy
 xopen level_bias vcm_s gate_top_s gate_topb_s gate_hold_s gate_holdb_s vdd 0 open_copy
 
 * start-up from a supply ramp
-* The complete cell starts from zero with no initial conditions. Its supply is zero in the operating
-* point, so it stays out of the AC runs. Each output carries the next stage and C_LS.
-vramp vdd_ramp 0 pwl(0 0 0.5u {vdd})
-iramp vdd_ramp ibias_ramp pwl(0 0 0.5u 10u)
-bcommon_ramp vcm_ramp_s 0 v = v(vdd_ramp)/2
-rcommon_ramp vcm_ramp_s vcm_ramp 50
-rinput_ramp_p vcm_ramp inp_ramp 100
-rinput_ramp_n vcm_ramp inn_ramp 100
-vphase1 phase1 0 pulse(0 1 2n 1n 1n {cycle/2-6n} {cycle})
-vphase2 phase2 0 pulse(0 1 {cycle/2+2n} 1n 1n {cycle/2-6n} {cycle})
-bclock_p1 p1_ramp_s 0 v = v(vdd_ramp)*v(phase1)
-bclock_p1b p1b_ramp_s 0 v = v(vdd_ramp)*(1-v(phase1))
-bclock_p2 p2_ramp_s 0 v = v(vdd_ramp)*v(phase2)
-bclock_p2b p2b_ramp_s 0 v = v(vdd_ramp)*(1-v(phase2))
-rclock_p1 p1_ramp_s p1_ramp 100
-rclock_p1b p1b_ramp_s p1b_ramp 100
-rclock_p2 p2_ramp_s p2_ramp 100
-rclock_p2b p2b_ramp_s p2b_ramp 100
-xota inp_ramp inn_ramp outp_ramp outn_ramp vcm_ramp ibias_ramp p1_ramp p1b_ramp p2_ramp p2b_ramp vdd_ramp 0 ota
-xnext_p outp_ramp 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ next stage Cs, 1 pF
-xnext_n outn_ramp 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xshift_p outp_ramp 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ C_LS, 2 pF
-xshift_n outn_ramp 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+* The first integrator and the clock generator start from zero with no initial conditions, loaded
+* by the next stage. Their supply is zero in the operating point, so they stay out of the AC runs.
+* The input sits at +FS with the decision high, so the held state takes zero net charge.
+vstart_supply start_vdd 0 pwl(0 0 {ramp*cycle} {vdd})
+vstart_common start_vcm_s 0 pwl(0 0 {ramp*cycle} {vdd/2})
+vstart_refp start_vrefp_s 0 pwl(0 0 {ramp*cycle} {vdd/2+0.4})
+vstart_refn start_vrefn_s 0 pwl(0 0 {ramp*cycle} {vdd/2-0.4})
+rstart_common start_vcm_s start_vcm 50
+rstart_refp start_vrefp_s start_vrefp 50
+rstart_refn start_vrefn_s start_vrefn 50
+rstart_held start_vcm_s start_held 50
+rstart_inp start_vrefp_s start_inp 100
+rstart_inn start_vrefn_s start_inn 100
+istart_ota start_vdd start_ibias pwl(0 0 {ramp*cycle} 10u)
+istart_clock start_vdd start_ibc pwl(0 0 {ramp*cycle} 5u)
+vstart_clock start_clk_s 0 pulse(0 {vdd} {ramp*cycle} 1n 1n {cycle/2-1n} {cycle})
+rstart_clock start_clk_s start_clk 50
+vstart_q start_q_s 0 pwl(0 0 {ramp*cycle} {vdd})
+rstart_q start_q_s start_q 1k
+rstart_cls start_cls_off 0 1k
+rstart_test start_dc_test 0 1k
+xstart_clock start_clk start_cls_off start_dc_test start_q start_ibc p1 p1b p1d p1db p2 p2b p2d p2db trk trkb ser serb dp dpb dn dnb smp smpb tst tstb cmp start_vdd 0 clockgen
+* first integrator, placed as its cells so that the OTA is an instance of the bench
+xstart_ota start_sump start_sumn start_vop start_von start_vcm start_ibias p1 p1b p2 p2b start_vdd 0 ota
+xstart_branch_p start_inp start_sumn start_vcm start_vrefp start_vrefn start_vrefp start_vcm start_vcm p1 p1b p2 p2b p1d p1db p2d p2db dp dpb dn dnb smp smpb tst tstb start_vdd 0 sampling_branch
+xstart_branch_n start_inn start_sump start_vcm start_vrefn start_vrefp start_vcm start_vrefn start_vcm p1 p1b p2 p2b p1d p1db p2d p2db dp dpb dn dnb smp smpb tst tstb start_vdd 0 sampling_branch
+xstart_feedback_p start_sumn start_yp start_vop start_vcm trk trkb ser serb start_vdd 0 cls_feedback
+xstart_feedback_n start_sump start_yn start_von start_vcm trk trkb ser serb start_vdd 0 cls_feedback
+cw_start_sump start_sump 0 5f $ the integrator's wire estimate
+cw_start_sumn start_sumn 0 5f $ the integrator's wire estimate
+cw_start_vop start_vop 0 5f $ the integrator's wire estimate
+cw_start_von start_von 0 5f $ the integrator's wire estimate
+xstart_next_p start_yp start_held start_vcm start_vrefp start_vrefn start_vrefp start_vcm start_vcm p1 p1b p2 p2b p1d p1db p2d p2db dp dpb dn dnb p1d p1db 0 start_vdd start_vdd 0 sampling_branch
+xstart_next_n start_yn start_held start_vcm start_vrefn start_vrefp start_vcm start_vrefn start_vcm p1 p1b p2 p2b p1d p1db p2d p2db dp dpb dn dnb p1d p1db 0 start_vdd start_vdd 0 sampling_branch
 
 .control
-save v(xvoltage.vop) v(xvoltage.von) v.xcurrent.vcut_p#branch v.xcurrent.vcut_n#branch
-save v(xcmvoltage.cmc_core) v.xcmcurrent.vcut_cm#branch v(xopen.outp) v(xopen.outn)
-save v(outp_ramp) v(outn_ramp) v(vcm_ramp)
+save v(xloop.vop) v(xloop.von) v(xloop.cmc_core) v.xloop.vcut_p#branch v.xloop.vcut_n#branch
+save v.xloop.vcut_cm#branch v(xopen.outp) v(xopen.outn)
+save v(start_vop) v(start_von) v(start_vcm) v(p2)
 
 * list the frozen phases
 * Integrating p2e and p2l, then hold p1e and p1l, each without and with the next stage.
@@ -214,7 +196,16 @@ foreach config 0 1 2 3 4 5 6 7
   alter vlevel_trk dc = $&estimation
   alter vlevel_ser dc = $&series
   alter vlevel_next dc = $&sampling
+
+  * differential voltage injection
+  alter @v.xloop.vcut_p[acmag] = 1
+  alter @v.xloop.vcut_n[acmag] = 1
+  setplot const
   ac dec 20 1e4 1e9
+  set run_voltage = $curplot
+  let cut = (v(xloop.vop) - v(xloop.von))/2
+  alter @v.xloop.vcut_p[acmag] = 0
+  alter @v.xloop.vcut_n[acmag] = 0
 
   * take the open-loop gain once, at 10 kHz
   if $config eq 0
@@ -224,16 +215,38 @@ foreach config 0 1 2 3 4 5 6 7
     set open_gain = "$&gain_open"
   end
 
+  * differential current injection
+  alter @i.xloop.icut_p[acmag] = 1
+  alter @i.xloop.icut_n[acmag] = 1
+  setplot const
+  ac dec 20 1e4 1e9
+  set run_current = $curplot
+  let cut = (i(v.xloop.vcut_p) - i(v.xloop.vcut_n))/2
+  alter @i.xloop.icut_p[acmag] = 0
+  alter @i.xloop.icut_n[acmag] = 0
+
+  * common-mode voltage injection
+  alter @v.xloop.vcut_cm[acmag] = 1
+  setplot const
+  ac dec 20 1e4 1e9
+  set run_cm_voltage = $curplot
+  let cut = v(xloop.cmc_core)
+  alter @v.xloop.vcut_cm[acmag] = 0
+
+  * common-mode current injection
+  alter @i.xloop.icut_cm[acmag] = 1
+  setplot const
+  ac dec 20 1e4 1e9
+  set run_cm_current = $curplot
+  let cut = i(v.xloop.vcut_cm)
+  alter @i.xloop.icut_cm[acmag] = 0
+
   * combine the two injections: T = (Tv*Ti - 1)/(Tv + Ti + 2)
-  let cut_voltage = (v(xvoltage.vop) - v(xvoltage.von))/2
-  let cut_current = (i(v.xcurrent.vcut_p) - i(v.xcurrent.vcut_n))/2
-  let tv = -(cut_voltage + 1)/cut_voltage
-  let ti = -cut_current/(1 + cut_current)
+  let tv = -({$run_voltage}.cut + 1)/{$run_voltage}.cut
+  let ti = -{$run_current}.cut/(1 + {$run_current}.cut)
   let differential = (tv*ti - 1)/(tv + ti + 2)
-  let cut_voltage = v(xcmvoltage.cmc_core)
-  let cut_current = i(v.xcmcurrent.vcut_cm)
-  let tv = -(cut_voltage + 1)/cut_voltage
-  let ti = -cut_current/(1 + cut_current)
+  let tv = -({$run_cm_voltage}.cut + 1)/{$run_cm_voltage}.cut
+  let ti = -{$run_cm_current}.cut/(1 + {$run_cm_current}.cut)
   let common = (tv*ti - 1)/(tv + ti + 2)
 
   * measure each loop at its first and last unity crossing
@@ -295,36 +308,49 @@ foreach config 0 1 2 3 4 5 6 7
   end
 end
 
-* start the complete cell from a supply ramp
+* start the first integrator from a supply ramp
 * Switch the loop copies off first, because their 1e9 H servos stall the transient's time step.
-* Then sample the output common mode at the end of every phase 2 after the ramp.
 alter vsupply dc = 0
 alter vcommon dc = 0
 alter vreference dc = 0
 alter vreferencen dc = 0
 alter vinput dc = 0
 alter vlevel_bias dc = 0
-tran 0.5n 5.1u uic
-let error = (v(outp_ramp) + v(outn_ramp))/2 - v(vcm_ramp)
-let cycle = 390.625e-9
-let final = 1
-meas tran final find error at=5.074u > /dev/null
-let sample = 2
-let last_off = 0
-while sample < 14
-  let at = sample*cycle - 4e-9
-  let cm_error = 1
+* Switch to KLU for the transient alone, because it failed the operating point of the p2l runs.
+option klu
+let step = cycle/8
+let stop = (ramp + settle + 0.25)*cycle
+tran $&step $&stop uic
+
+* sample the output common mode where every phase 2 ends
+* The count starts at the first clock cycle after the ramp, and the last sample is the final value.
+let error = (v(start_vop) + v(start_von))/2 - v(start_vcm)
+let samples = vector(settle)
+let index = 0
+while index < settle
+  let start = (ramp + index + 0.75)*cycle
+  let at = start
+  meas tran at when v(p2)=$&half fall=1 td=$&start > /dev/null
+  let at = at - 2n
   meas tran cm_error find error at=$&at > /dev/null
-  let shown = 1e3*cm_error
-  echo "start-up cycle $&sample: output common mode $&shown mV from vcm"
-  if abs(cm_error - final) > 2e-3
-    let last_off = sample
-  end
-  let sample = sample + 1
+  let samples[index] = cm_error
+  let index = index + 1
 end
-let settled = last_off + 1
+let final = samples[settle - 1]
+let last_off = 0
+let index = 0
+while index < settle
+  let shown = 1e3*samples[index]
+  let number = index + 1
+  echo "start-up cycle $&number: output common mode $&shown mV from vcm"
+  if abs(samples[index] - final) > 2e-3
+    let last_off = index + 1
+  end
+  let index = index + 1
+end
+let startup_cycles = last_off + 1
 let offset = 1e3*final
-echo "start-up: output common mode within 2 mV of its final $&offset mV from cycle $&settled on, the ramp ends in cycle 2"
+echo "start-up: final output common mode $&offset mV from vcm after $&settle cycles"
 
 * report figures
 let phase_margin_deg = $worst_margin
@@ -337,5 +363,7 @@ print cm_phase_margin_deg
 print hold_phase_margin_deg
 print dc_gain_db
 print unity_gain_mhz
+print startup_cycles
+rusage time
 .endc
 .end
