@@ -192,9 +192,12 @@ meas tran yl find ya at=$&t > /dev/null
 let step_error_mv = abs(ye - yl)/2*1e3
 echo "step_error_mv = $&step_error_mv"
 
-* sampled state on the next stage: y where p1 falls against y where the p2 before fell
-* The next stage's top plate opens at p1's fall and fixes its charge there.
+* sampled state on the next stage: y as p1 falls against y as the p2 before fell
+* The next stage's top plate opens at p1's fall and fixes its charge there. Both samples are
+* taken 2 ns ahead of the 50 % crossings, because each edge kicks y by 0.2 to 0.6 mV through
+* its own switches within the last nanosecond, and that kick is the next stage's own injection.
 let sample_error = 0
+let edge_error = 0
 let worst_cycle = 0
 let worst_state = 0
 foreach name ya yb
@@ -208,19 +211,26 @@ foreach name ya yb
     let start = (ramp + cycle + 0.25)*period - 20n
     meas tran p2_end when v(p2)=$&half fall=1 td=$&start > /dev/null
     meas tran p1_end when v(p1)=$&half fall=1 td=$&start > /dev/null
-    meas tran y_before find {$name} at=$&p2_end > /dev/null
-    meas tran y_sampled find {$name} at=$&p1_end > /dev/null
+    let t = p2_end - 2n
+    meas tran y_before find {$name} at=$&t > /dev/null
+    let t = p1_end - 2n
+    meas tran y_sampled find {$name} at=$&t > /dev/null
+    meas tran y_before_edge find {$name} at=$&p2_end > /dev/null
+    meas tran y_sampled_edge find {$name} at=$&p1_end > /dev/null
     let error = abs(y_sampled - y_before)/2
     if error > sample_error
       let sample_error = error
       let worst_cycle = cycle
       let worst_state = y_before/2
     end
+    let edge_error = max(edge_error, abs(y_sampled_edge - y_before_edge)/2)
     let cycle = cycle + 1
   end
 end
 let sample_error_mv = sample_error*1e3
+let edge_error_mv = edge_error*1e3
 echo "sample error worst in cycle $&worst_cycle at a held state of $&worst_state V per side"
+echo "sample error at the 50 % crossings, kicks included: $&edge_error_mv mV"
 echo "sample_error_mv = $&sample_error_mv"
 rusage time
 .endc
