@@ -43,13 +43,25 @@ SR latch flipping while the comparator resets
    In the first modulator transients the bitstream changed a few times in every 400 cycles in the middle of phase 2, while the comparator was in reset and both SR latch inputs stayed high. The flips came at the CLS subphase edges, where the second integrator's outputs step by about 0.1 V in a nanosecond. They went away with gear integration, with reltol=1e-4 and with a damped trapezoidal rule (xmu=0.45) in an 8-cycle window that held one of them, so they are an artefact of plain trapezoidal integration on the bistable latch, not of the circuit. Gear cost twice the CPU time and reltol=1e-4 two and a half times, while xmu=0.45 cost nothing extra. The modulator benches run with xmu=0.45, and their post scripts print ``unstable_cycles``, the number of cycles in which the bitstream changed inside the clock-low half. Over the whole 400-cycle run the damped rule did not remove them all: the tt runs of the ``modulator_dc`` bench still showed 7 to 12 such cycles. Gear integration would double the CI time, so the flips stay visible in that figure and remain open, and their cause in the circuit (as against the solver) is not settled.
 
 State that grows at the small held level
-   The first integrator bench printed the gain from the larger of the two pole errors, and the pole error at the 0.1 V state came out negative (the state grew by about 2.3e-4 a cycle) while the 0.55 V state decayed by 1.3e-5 a cycle. The signal-dependent part of the charge injection does not cancel in the difference of the two decays, and at the small state it outweighs the leakage. A growing state is as far from an ideal integrator as a decaying one, so the bench now takes the larger magnitude, which gives about 73 dB at tt instead of 98 dB.
+   The first integrator bench printed a pole error of -2.3e-4 a cycle (a slow growth) at the 0.1 V held state, and the gain from the larger magnitude came out at about 73 dB at tt. This was first put down to signal-dependent charge injection. Reruns of the shortened bench at tt with reltol of 1e-3, 3e-4, 1e-4 and 1e-5 gave 75.5, 84.9, 84.4 and 84.3 dB, and at 1e-3 alone the small-state pole error turned negative, so the growth came from the solver's default tolerance. The bench runs with reltol=2e-4, which agrees with reltol=1e-5 within 0.06 dB at ss_cold and 0.22 dB at ff_hot. The bench still takes the larger magnitude of the two pole errors, because a growing state is as far from an ideal integrator as a decaying one.
 
 Held states set 0.4 V off
    The integrator bench first reached 0.75 V per side instead of 0.55 V. Phase 2 is static while the supply ramps, so the DAC transfers the ramping references onto Cf before the clock starts. The set cycles now aim 0.4 V short, and the bench prints the held levels it reached.
 
 Transient CPU time
    The first 400-cycle modulator transient took about 13 CPU-minutes at tt, against a plan of 3. About 460 MOSFETs cost 1.2 ms an iteration at about 7 iterations a time point. Repeated unit devices in the OTA and the bias mirrors were merged into single devices of the same total size, which keeps the mismatch statistics, and cut the time by about a quarter.
+
+Integrator benches
+------------------
+
+Held output read at the wrong edge
+   The first integrator bench printed a sample error of 31 mV at tt and 155 mV at ff_hot. It read the output at the fall of p1d, after trk had risen and the OTA had been switched back onto the output, while the next stage's charge is fixed when its top plate opens at the fall of p1. A rerun that saved the output, the OTA outputs, the summing nodes and the phases over four held cycles showed that the level shift has finished (the output stays within 0.003 mV over the last 80 ns of phase 1), that the held output moves by 0.02 to 0.09 mV, and that the rest comes from the kicks of each edge's own switches in its last nanosecond (0.2 to 0.4 mV at the fall of p2, and 0.1 to 0.55 mV at the fall of p1, which is the next stage's own top-plate injection). The bench now reads the output 2 ns ahead of the fall of p2 and of p1, and prints 0.14, 0.04 and 0.14 mV at tt, ss_cold and ff_hot.
+
+Bound on the sample error
+   The next stage samples the held output, so an error there adds to the second integrator's input. A constant part is an offset at the second integrator, which reaches the modulator input divided by the first integrator's gain and is negligible. A part that follows the output's step is an error in the second integrator's input coefficient. The row ``integrator_sample_error`` allows 1 mV, which is 1 % of a 0.1 V step per side, about the step of the first integrator at -6 dBFS. A 1 % coefficient error moves the noise transfer function by about 1 %, under 0.1 dB of in-band noise.
+
+Stability bench on the circuit's cells
+   The stability bench first carried four copies of the network through its start-up transient, one for each injection of the two loop breaks, and took 277 CPU-seconds at tt. It now places one copy of the circuit's own sampling branch and CLS feedback cells and selects each injection with ``alter``, which gives the same margins in 157 s. KLU failed the operating point of the AC runs in the level-shift subphase, so the bench turns KLU on only before the transient.
 
 Open at the end of the first cut
 --------------------------------
