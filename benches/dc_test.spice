@@ -1,7 +1,9 @@
 Modulator DC test count
-* dc_test high from the end of the supply ramp, 1,088 cycles: 64 to settle and 1,024 counted
+* dc_test high from the end of the supply ramp: 40 cycles to settle and the 160-cycle sinc2 window
+* The whole count (64 cycles to settle and 1,024 counted) runs with cycles=1088 (make dc-test-count).
 .include "$ROOT/circuit/modulator.spice"
-.param period=390.625n ramp=8 tstop={(ramp+1088.5)*period}
+.param period=390.625n ramp=8 cycles=200 settle=40
+.param tstop={(ramp+cycles+0.5)*period}
 .include "$ROOT/benches/modulator_fixture.spice"
 
 * signal pins idle at common mode
@@ -9,13 +11,13 @@ vinp inp_s 0 pwl(0 0 {ramp*period} {vdd/2})
 vinn inn_s 0 pwl(0 0 {ramp*period} {vdd/2})
 vdct dct_s 0 pwl(0 0 {ramp*period} 0 {ramp*period+1n} {vdd})
 
-.csparam tfrom={(ramp+64.25)*period}
+.csparam tfrom={(ramp+settle+0.25)*period}
 .csparam tend={tstop}
-.csparam supply={vdd}
-* Damp the trapezoidal rule. Plain trapezoidal steps flipped the SR latch a few times in
-* every 400 cycles while the comparator reset; the post prints unstable_cycles to show it.
-.option xmu=0.45
-.tran {period/8} {tstop}
+* Solver settings
+* The same as the DC-gain bench, whose deck gives the reasons.
+.param max_step=2n
+.option klu method=gear
+.tran {period/8} {tstop} 0 {max_step}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -30,8 +32,7 @@ let sum_cm_error_mv = abs(sum_cm_v - vcm_v)*1e3
 echo "sum_cm_v = $&sum_cm_v"
 echo "sum_cm_error_mv = $&sum_cm_error_mv"
 
-* bitstream table for the post script
-linearize v(clk) v(dout) v(dc_test)
+* bitstream table for the post script, at every time point so that no glitch is lost
 wrdata dc_test.txt v(clk) v(dout) v(dc_test)
 rusage time
 .endc

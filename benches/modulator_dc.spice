@@ -13,14 +13,17 @@ vdct dct_s 0 0
 .csparam tfrom={(ramp+40.25)*period}
 .csparam tend={tstop}
 .csparam supply={vdd}
-* Damp the trapezoidal rule. Plain trapezoidal steps flipped the SR latch a few times in
-* every 400 cycles while the comparator reset; the post prints unstable_cycles to show it.
-.option xmu=0.45
-.tran {period/8} {tstop}
+* Solver settings
+* Gear with a 2 ns step limit. Trapezoidal steps of up to 15 ns in the quiet part of phase 2 jumped
+* the comparator's SR latch and the subphase latches when the slow ramp detector switched, and a damped
+* trapezoidal rule (xmu=0.45) bleeds charge from the integrators in proportion to the step.
+.param max_step=2n
+.option klu method=gear
+.tran {period/8} {tstop} 0 {max_step}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(dout) v(inp_s) v(inn_s) v(vrefp_s) v(vrefn_s) i(vsup)
+save v(clk) v(dout) v(inp_s) v(inn_s) v(vrefp_s) v(vrefn_s) i(vsup) v(xmod.q) v(xmod.cmp)
 run
 
 * power over the measured cycles, less the bench reference and clock
@@ -28,11 +31,10 @@ meas tran supply_a avg i(vsup) from=$&tfrom to=$&tend > /dev/null
 let power_mw = -supply_a*supply*1e3
 echo "power_mw = $&power_mw"
 
-* bitstream table for the post script
-linearize v(clk) v(dout) v(inp_s) v(inn_s) v(vrefp_s) v(vrefn_s)
+* bitstream table for the post script, at every time point so that no glitch is lost
 let xin = v(inp_s) - v(inn_s)
 let fs = v(vrefp_s) - v(vrefn_s)
-wrdata modulator_dc.txt v(clk) v(dout) xin fs
+wrdata modulator_dc.txt v(clk) v(dout) xin fs v(xmod.q) v(xmod.cmp)
 rusage time
 .endc
 .end

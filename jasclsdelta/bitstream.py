@@ -93,22 +93,47 @@ def sample_cycles(table, clock, data, vdd, select=None, phase=0.75, margin=0.2, 
     return bits, np.interp(edges, time, table[select])
 
 
-def unstable_cycles(table, clock, data, vdd, early=0.625, late=0.875):
-    """Cycles whose bit differs between two points of the clock-low half.
+def unstable_cycles(table, clock, data, vdd, settled=0.5625, end=1.0):
+    """Cycles in which data moves between the given fractions of the cycle.
 
-    A latched decision changes only just after the rising clock edge, so a bit that
-    reads differently at the early and the late point changed inside the cycle.
+    The held bit may change only in the clock-high half, while the decision is
+    passed to the hold node. From settled (a little after the clock falls) until the
+    next rising edge every table point must lie on one side, beyond 30 % of vdd from
+    the rail opposite, so a glitch between sample points counts as well as a flip.
+    Give the table at full resolution, not linearized, or short glitches are missed.
     """
-    early_levels, _ = sample_cycles(table, clock, data, vdd, phase=early, strict=False)
-    late_levels, _ = sample_cycles(table, clock, data, vdd, phase=late, strict=False)
-    count = min(len(early_levels), len(late_levels))
+    time, wave = table["time"], table[data]
+    edges = rising_edges(time, table[clock], vdd / 2)
+    if len(edges) < 3:
+        raise MeasurementError(f"only {len(edges)} rising edges on {clock}")
+    nominal = np.median(np.diff(edges))
 
-    # a level between the thresholds means the bit moved between two table points
     def logic(levels):
         return np.where(levels >= 0.7 * vdd, 1, np.where(levels <= 0.3 * vdd, 0, -1))
 
-    early_bits, late_bits = logic(early_levels[:count]), logic(late_levels[:count])
-    return int(np.sum((early_bits != late_bits) | (early_bits < 0) | (late_bits < 0)))
+    count = 0
+    for edge in edges:
+        first, last = edge + settled * nominal, edge + end * nominal
+        if last > time[-1]:
+            break
+        inside = (time > first) & (time < last)
+        levels = logic(np.concatenate([[np.interp(first, time, wave)], wave[inside]]))
+        if np.any(levels < 0) or np.any(levels != levels[0]):
+            count += 1
+    return count
+
+
+def reset_jumps(table, latch, clock, vdd):
+    """Changes of a latch output between two table points while its clock is low.
+
+    The comparator's SR latch only holds while the comparator resets, so a change there
+    is a solver jump on a bistable node, not a decision.
+    """
+    level, resetting = table[latch], table[clock] < vdd / 2
+    logic = np.where(level >= 0.7 * vdd, 1, np.where(level <= 0.3 * vdd, 0, -1))
+    held = resetting[:-1] & resetting[1:]
+    moved = (logic[:-1] != logic[1:]) & (logic[:-1] >= 0) & (logic[1:] >= 0)
+    return int(np.sum(held & moved))
 
 
 def segments(values, threshold):

@@ -5,11 +5,13 @@ import sys
 
 import numpy as np
 
-from jasclsdelta.bitstream import MeasurementError, read_table, sample_cycles, segments, unstable_cycles
+from jasclsdelta.bitstream import (MeasurementError, read_table, reset_jumps, sample_cycles, segments,
+                                  unstable_cycles)
 from jasclsdelta.sinc2 import SETTLE_CYCLES, dc_gain, resolution, weights
 
 TABLE = "modulator_dc.txt"
 CLOCK, DATA, INPUT, SCALE = "v(clk)", "v(dout)", "xin", "fs"
+LATCH, LATCH_CLOCK = "v(xmod.q)", "v(xmod.cmp)"
 
 
 def measure(path, vdd):
@@ -43,6 +45,14 @@ def measure(path, vdd):
     return gain, offset, high, low, unstable_cycles(table, CLOCK, DATA, vdd)
 
 
+def latch_jumps(path, vdd):
+    """Solver jumps of the comparator's SR latch, or None when the table lacks its nodes."""
+    table = read_table(path, [CLOCK])
+    if LATCH not in table or LATCH_CLOCK not in table:
+        return None
+    return reset_jumps(table, LATCH, LATCH_CLOCK, vdd)
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
@@ -59,6 +69,9 @@ def main():
     print(f"offset_pct = {offset * 100:.4f}")
     print(f"gain_step_pct = {resolution() / (high - low) * 100:.4f}")
     print(f"unstable_cycles = {unstable}")
+    jumps = latch_jumps(os.path.join(folder, TABLE), vdd)
+    if jumps is not None:
+        print(f"latch_jumps = {jumps}")
     return 0
 
 

@@ -67,4 +67,27 @@ def test_loop_feeds_forward_in_phase(modulator):
     quantizer = instance(modulator, "xcmp")
     assert (second["inp"], second["inn"]) == (first["outp"], first["outn"])
     assert (quantizer["inp"], quantizer["inn"]) == (second["outp"], second["outn"])
-    assert quantizer["q"] == instance(modulator, "xclk")["q"]
+    assert quantizer["q"] != instance(modulator, "xclk")["q"]
+
+
+def device(path, name):
+    """Drain, gate, source and body of one MOSFET instance."""
+    for card in cards(path):
+        if card[0] == name:
+            return card[1:5]
+    raise AssertionError(f"no device {name} in {path}")
+
+
+def test_dac_and_dout_share_one_held_bit(modulator):
+    decision = instance(modulator, "xcmp")["q"]
+    clock = instance(modulator, "xclk")
+    held = clock["q"]
+    for name, gate in [("xholdn", clock["p1"]), ("xholdp", clock["p1b"])]:
+        drain, control, source, _ = device(modulator, name)
+        assert {drain, source} == {decision, held}
+        assert control == gate
+    assert device(modulator, "xo1n")[1] == device(modulator, "xo1p")[1] == held
+    # nothing else may drive the held node, or it would no longer be a plain sampled node
+    drivers = [card[0] for card in cards(modulator)
+               if card[0].startswith("x") and len(card) > 5 and held in (card[1], card[3])]
+    assert sorted(drivers) == ["xholdn", "xholdp"]

@@ -68,12 +68,22 @@ def count_case():
     return waves(bits, [select])
 
 
+def sinc2_count_case():
+    """Select low for 16 cycles, then high for 208 cycles of 1110 repeated (+0.5 FS, a share of 0.75)."""
+    low = 16
+    test = [1, 1, 1, 0] * 52
+    bits = [0, 1] * (low // 2) + test + [0]
+    select = [0.0] * low + [VDD] * (len(test) + 1)
+    return waves(bits, [select])
+
+
 def main():
     header = ["time", "v(clk)", "v(dout)", "xin", "fs"]
     write("dc_gain_two.txt", header, dc_case(212))
     write("dc_short.txt", header, dc_case(180))
     write("dc_garbled.txt", header, dc_case(212), garble=1000)
     write("count_512.txt", ["time", "v(clk)", "v(dout)", "v(dc_test)"], count_case())
+    write("count_768.txt", ["time", "v(clk)", "v(dout)", "v(dc_test)"], sinc2_count_case())
 
 
 if __name__ == "__main__":
