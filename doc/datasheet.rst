@@ -57,7 +57,7 @@ Blocks
    * - Integrator
      - Cs as two 0.5 pF halves per side, Cf 2 pF, C_LS 2 pF and Cg, all cap_mim_m3_1 units, with lvt transmission gates for bottom-plate sampling, the reference-switching DAC, the DC-test levels and the CLS switches
    * - Comparator
-     - StrongARM latch with buffered outputs into a NAND SR latch
+     - StrongARM latch with buffered outputs into a NAND SR latch, whose output is sampled while p1 is high onto the node that drives the DAC selects and dout
    * - Clock generator
      - Non-overlapping phases with bottom-plate copies, one current-starved delay for the estimation subphase of both phases, cls_off, DAC and DC-test decoding, and the comparator clock
 
@@ -115,12 +115,12 @@ The table gives the schematic figures of the ``.ci/run`` named in the README, at
      - 0.53 ns, 3.5 mV
    * - Modulator DC gain error (nominal)
      - 0.185 %
+     - 0.062 % (one ``signoff sim`` run with the decision hold)
      - see below
-     - see below
-   * - DC-test count of 1,024 (768 ideal), summing-node common mode from vcm
-     - 767, 0.11 mV
-     - not run
-     - not run
+   * - DC-test sinc2 share of ones times 1,024 (768 ideal), summing-node common mode from vcm, from ``signoff sim`` runs with the decision hold
+     - 767.68, 0.51 mV
+     - 767.53, 5.08 mV
+     - 767.68, 3.60 mV
    * - Power
      - 0.580 mW
      - 0.47 mW (sample 1)
@@ -128,4 +128,4 @@ The table gives the schematic figures of the ``.ci/run`` named in the README, at
 
 The change of the output during phase 1 includes a cycle right after a large step, which the level-shift subphase has not finished correcting by the end of phase 2. At ff_hot it reaches 155 mV and needs a look before the corners are closed.
 
-In the three mismatch samples the DC gain error is 0.37, 0.62 and 0.56 % at tt and 0.31, 1.05 and 2.53 % at ff_hot, so the 1 % limit at every corner is not met yet. At ss_cold the DC-gain measurement of every mismatch sample fails, because one to three bits of the bitstream change at the sample point inside phase 2. The same kind of change inside phase 2, away from the sample point, was counted in 7 to 12 cycles of 400 at tt. This is open and is described in the design notes.
+In the three mismatch samples the DC gain error is 0.37, 0.62 and 0.56 % at tt and 0.31, 1.05 and 2.53 % at ff_hot, so the 1 % limit at every corner is not met yet. At ss_cold the DC-gain measurement of every mismatch sample failed, because one to three bits of the bitstream jumped at the sample point inside phase 2. These jumps were a solver artefact of the comparator's SR latch. The decision is now held on a sampled node that drives both the DAC selects and dout, the benches run with gear integration and a 2 ns step limit, and no bit moves inside phase 2 in the runs made since. The mismatch samples have not all been rerun, so the row stays open (see the design notes).

@@ -40,7 +40,47 @@ Last cycle lost at the end of the table
    The first DC-gain post script counted a cycle only between two rising clock edges. The last edge lay a few ns before the end of the transient, and the linearized table (one point every eighth of a period) held no point after it, so the negative run had 199 of the 200 cycles needed and the measurement failed. Each rising edge now starts a cycle, which counts once its sample point lies inside the table.
 
 SR latch flipping while the comparator resets
-   In the first modulator transients the bitstream changed a few times in every 400 cycles in the middle of phase 2, while the comparator was in reset and both SR latch inputs stayed high. The flips came at the CLS subphase edges, where the second integrator's outputs step by about 0.1 V in a nanosecond. They went away with gear integration, with reltol=1e-4 and with a damped trapezoidal rule (xmu=0.45) in an 8-cycle window that held one of them, so they are an artefact of plain trapezoidal integration on the bistable latch, not of the circuit. Gear cost twice the CPU time and reltol=1e-4 two and a half times, while xmu=0.45 cost nothing extra. The modulator benches run with xmu=0.45, and their post scripts print ``unstable_cycles``, the number of cycles in which the bitstream changed inside the clock-low half. Over the whole 400-cycle run the damped rule did not remove them all: the tt runs of the ``modulator_dc`` bench still showed 7 to 12 such cycles. Gear integration would double the CI time, so the flips stay visible in that figure and remain open, and their cause in the circuit (as against the solver) is not settled.
+   In the first modulator transients the bitstream changed a few times in every 400 cycles in the middle of phase 2, while the comparator was in reset and both SR latch inputs stayed high. A damped trapezoidal rule (xmu=0.45) removed some of them but left 7 to 12 in 400 cycles at tt. A 48-cycle window at tt (+0.25 FS, trapezoidal with xmu=0.45, 73 s) was then run again with the comparator latch, the subphase ramp detector and the CLS phases saved. q fell from 1.8 V to 0.35 V in one 0.2 ns step, 0.16 of a period into phase 2, on the first step after a 14 ns step and just as the ramp rb (0.95 V) crossed its detector's threshold. The set inputs stayed within 12 mV of 1.8 V. The same run also showed stray edges on ser near the clock edge. The same window with gear, reltol=1e-5 and a 0.2 ns step limit (690 s) showed no jump, regular subphase edges at 0.216 and 0.717 of every cycle, and a different bitstream from cycle 5 on. The jumps are therefore a solver artefact. The likely mechanism is that a step of 14 ns crosses the detector's threshold, so the gates behind it all switch inside one step, where Newton's method can settle a bistable node in its other state.
+
+   Two changes were made. First, the decision passes from the SR latch to a node that a transmission gate samples while p1 is high, and that node drives both the DAC selects and dout. It holds the decision through phase 2 with no regenerative loop, so a solver step cannot flip it, and the recorded bit is the fed-back bit. Second, the modulator benches run with gear integration, KLU and a 2 ns step limit. In the same 48-cycle window several settings were compared with the reference run, at the bits and at the second integrator's output at the end of every cycle:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Settings
+        - CPU time
+        - Bits against the reference
+        - Largest y2 error
+      * - trapezoidal, xmu=0.45 (the first cut)
+        - 73 s
+        - SR latch jump in cycle 5, bits differ from then on
+        - 1,191 mV
+      * - trapezoidal, xmu=0.45, KLU, 2 ns limit
+        - 60 s
+        - equal
+        - 24.8 mV, growing 0.5 mV a cycle
+      * - trapezoidal, xmu=0.45, KLU, 1 ns limit
+        - 82 s
+        - equal
+        - 11.8 mV
+      * - trapezoidal, xmu=0.49, KLU, 2 ns limit
+        - 68 s
+        - equal
+        - 12.3 mV
+      * - trapezoidal, KLU, 2 ns limit
+        - 58 s
+        - SR latch jump in cycle 36
+        - 790 mV
+      * - gear, KLU, 2 ns limit
+        - 87 s
+        - equal
+        - 2.2 mV
+      * - gear, KLU, 4 ns limit
+        - 94 s
+        - last two bits differ
+        - 800 mV
+
+   An error of several hundred millivolts only says that the bitstreams have parted. The damped trapezoidal rule bleeds charge in proportion to the step, which acts like integrator leakage, so it was not taken although it is the fastest. The post scripts print ``unstable_cycles``, the cycles in which dout is away from a rail or changes after 0.5625 of a period (22 ns after the clock falls) and before the next rising edge, from the table at every time point. The DC-gain post also prints ``latch_jumps``, the changes of the SR latch while the comparator resets, which shows whether the solver still jumps it.
 
 State that grows at the small held level
    The first integrator bench printed the gain from the larger of the two pole errors, and the pole error at the 0.1 V state came out negative (the state grew by about 2.3e-4 a cycle) while the 0.55 V state decayed by 1.3e-5 a cycle. The signal-dependent part of the charge injection does not cancel in the difference of the two decays, and at the small state it outweighs the leakage. A growing state is as far from an ideal integrator as a decaying one, so the bench now takes the larger magnitude, which gives about 73 dB at tt instead of 98 dB.
@@ -51,14 +91,52 @@ Held states set 0.4 V off
 Transient CPU time
    The first 400-cycle modulator transient took about 13 CPU-minutes at tt, against a plan of 3. About 460 MOSFETs cost 1.2 ms an iteration at about 7 iterations a time point. Repeated unit devices in the OTA and the bias mirrors were merged into single devices of the same total size, which keeps the mismatch statistics, and cut the time by about a quarter.
 
+   The sound settings above cost more than the first cut's damped trapezoidal rule. The whole ``modulator_dc`` run (408 cycles) took 968 s at tt and 815 s at ss_cold, and a 4 ns step limit took ss_cold to 733 s with the same figures. These runs shared the 8 cores with five to six other simulations. In the 48-cycle window with a 4 ns limit, 22 % of the time points were rejected and each accepted point took 6.4 Newton iterations at 0.67 ms of device evaluation each. About 230 of the 385 points a cycle lie in the 12 ns after each clock edge and around the subphase edges. A looser truncation tolerance (trtol=14) and looser current and voltage tolerances (abstol=1e-10, vntol=1e-5) saved nothing. The budget of 6 CPU-minutes a run is not met.
+
+   The settings were checked against tighter runs in two ways. In the 48-cycle window the bitstream of gear with a 2 ns limit equals that of the reference run bit for bit. The whole ss_cold run with a 4 ns limit gave the same ``gain_error_pct`` (0.0617 %), ``offset_pct`` (0.0154 %), ``unstable_cycles`` and ``latch_jumps`` (both 0) as with 2 ns. A whole run tighter than 2 ns has not been made.
+
+DC test in CI and the whole count
+   The ``dc_test`` bench runs 200 cycles after the supply ramp with the DC test input selected, and its post script prints ``count``, the sinc2-weighted share of ones over the 160 cycles after 40 settling cycles times 1,024. The whole count over 1,024 cycles after 64 settling cycles, as the test counter makes it, is the same bench with ``cycles=1088``. Run it with ``make dc-test-count CORNER=tt``, which prints ``counted_ones`` as well, at one corner only.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Corner
+        - count (sinc2)
+        - counted_ones
+        - sum_cm_error_mv
+        - unstable_cycles
+        - CPU time
+      * - ``signoff sim ... dc_test``
+        - tt
+        - 767.68
+        - not counted
+        - 0.51
+        - 0
+        - 489 s
+      * - ``signoff sim ... dc_test``
+        - ss_cold
+        - 767.53
+        - not counted
+        - 5.08
+        - 0
+        - 402 s
+      * - ``signoff sim ... dc_test``
+        - ff_hot
+        - 767.68
+        - not counted
+        - 3.60
+        - 0
+        - 450 s
+
+   The first attempt at the whole count (``make dc-test-count CORNER=tt``) stopped at the bench's 20-minute time-out, so the bench now allows 60 minutes. The second attempt has no recorded result yet, so the whole count of this design is still open.
+
 Open at the end of the first cut
 --------------------------------
 
-DC gain over mismatch at ff_hot
-   Two of the three ff_hot mismatch samples of the ``modulator_dc`` bench missed the 1 % limit (1.05 and 2.53 %, with offsets of 0.73 and 1.16 % of full scale), while the tt samples stayed within 0.62 %. The cause has not been looked for yet.
-
-Bits that change inside phase 2 at ss_cold
-   At ss_cold every mismatch sample had one to three bits that were changing at the sample point in the middle of the clock-low half, so the DC-gain measurement refuses the bitstream. This is the same behaviour as the unstable cycles above.
+DC gain over mismatch
+   In the first cut two of the three ff_hot mismatch samples of the ``modulator_dc`` bench missed the 1 % limit (1.05 and 2.53 %, with offsets of 0.73 and 1.16 % of full scale), and at ss_cold the measurement of every sample failed because bits jumped at the sample point. Those runs had the SR latch jumps described above. The ff_hot sample with seed 3, which gave 2.53 % in the first cut, was run again with the decision hold and the new solver settings (``signoff sim ... modulator_dc --corner ff_hot --samples 3``, the other three runs of which were stopped to save time). It gave a gain error of 0.062 %, one step of the estimator, an offset of 0.54 % of full scale, no unstable cycle and no latch jump, in 881 CPU-seconds. The other mismatch samples have not been rerun with the decision hold and the new solver settings.
 
 Summing-node common mode below a millivolt
    The DC-test bench prints the first integrator's summing-node common mode from vcm in millivolts. It came out at 0.11 mV, and the sign-off took so small a value for a figure printed without its unit prefix and failed the row. The bench now declares that figure as printed in millivolts.

@@ -29,7 +29,7 @@ First review
      - With the DC test selected, sampling vrefp and vcm on one whole Cs moves the input common mode to 1.1 V and the summing node to 0.7 V, starving the input pair.
      - Critical (test mode)
      - Each Cs is two 0.5 pF halves. The positive side samples vrefp and vcm, the negative side vcm and vrefn, which is +0.5 FS at common mode vcm.
-     - ``dc_test`` bench (1,088 cycles, tt): the count and the summing-node common mode, held by the rows ``dc_test_count`` and ``dc_test_common_mode``.
+     - ``dc_test`` bench (200 cycles, every corner): the sinc2 count and the summing-node common mode, held by the rows ``dc_test_count`` and ``dc_test_common_mode``. The whole 1,088-cycle count runs at tt outside CI (``make dc-test-count``).
    * - 4
      - The dynamic-range margin is about 2 dB, not 4, because the ideal floor at -60 dBFS moves with tone and state.
      - Major
@@ -73,3 +73,28 @@ Second review
      - Major
      - The resonator coefficient is measured with its sign on the transistor integrator by stepping the resonator input, and the modulator netlist's crossing is checked by a unit test.
      - ``resonator`` bench (figure ``g``) with the row ``resonator_coefficient`` (1/1300 to 1/500) at every corner; ``tests/test_netlist.py`` for the crossing in the modulator netlist. Passing the measured g to the model is *pending* with the model.
+
+Third review
+------------
+
+Only the findings on the comparator hold, the modulator benches and their CPU time are listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - In 128 cycles at tt the SR latch output jumped four times inside phase 2 with both set inputs high, and the DAC select followed, so the recorded bit could differ from the fed-back one.
+     - Critical
+     - A window rerun with a tight solver showed no jump, so it is a solver artefact. The decision is sampled onto a node with no regenerative loop while p1 is high, and that node drives the DAC selects and dout. The modulator benches run with gear, KLU and a 2 ns step limit.
+     - ``unstable_cycles`` on ``modulator_dc`` and ``dc_test`` (rows ``modulator_unstable``, ``modulator_unstable_samples`` and ``dc_test_unstable``), ``latch_jumps`` printed beside it, and ``tests/test_netlist.py`` for the hold wiring.
+   * - 11
+     - The CI run is too slow, and the 1,088-cycle DC-test transient alone took 26 CPU-minutes.
+     - Major
+     - The DC test in CI is a 200-cycle run at every corner with a sinc2 count, and the whole count is a make target. The sound solver settings cost more than the first cut's, so the modulator run is still above its budget.
+     - CPU time in each run's log. The budget of 6 CPU-minutes a modulator run is *pending* (``modulator_cpu``).
