@@ -18,6 +18,11 @@ modulator: setup
 sim: setup
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# whole DC-test count (64 cycles to settle, 1,024 counted) at one corner, outside CI
+dc-test-count: setup
+	@case "$(CORNER)" in *,*) echo "dc-test-count: one corner only, not $(CORNER)" >&2; exit 1;; esac
+	signoff sim $(CONFIG) dc_test --corner $(CORNER) --samples 0 -j 1 --at cycles=1088 --out build/dc_test_count
+
 unit: setup
 	python3 -m pytest -q tests
 
