@@ -21,7 +21,7 @@ def run(bench, corner):
     log = os.path.join(LOGS, f"{bench}.{corner}.log")
     print(f"crossings: {bench} at {corner}", flush=True)
     with open(log, "w") as out:
-        code = subprocess.call(["signoff", "sim", CONFIG, bench, "--corner", corner],
+        code = subprocess.call(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"],
                                stdout=out, stderr=subprocess.STDOUT)
     return bench, corner, code
 
