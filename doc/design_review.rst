@@ -77,7 +77,7 @@ Second review
 Third review
 ------------
 
-Only the findings on the comparator hold, the modulator benches and their CPU time are listed here.
+The third review was made on the first cut on transistors and on the plan for the drawn integrator, the model and the counter. The figures named below are from ``signoff sim`` runs of one bench at one corner on the schematic unless an extracted run is named.
 
 .. list-table::
    :header-rows: 1
@@ -97,4 +97,44 @@ Only the findings on the comparator hold, the modulator benches and their CPU ti
      - The CI run is too slow, and the 1,088-cycle DC-test transient alone took 26 CPU-minutes.
      - Major
      - The DC test in CI is a 200-cycle run at every corner with a sinc2 count, and the whole count is a make target. The sound solver settings cost more than the first cut's, so the modulator run is still above its budget.
-     - CPU time in each run's log. The budget of 6 CPU-minutes a modulator run is *pending* (``modulator_cpu``).
+     - ``.ci/run`` prints the CPU time of every bench run and their total against 125 CPU-minutes and 8 a run. The modulator runs are over it, and the budget is *pending* (``ci_budget``).
+   * - 10
+     - The integrator bench printed a sample error of 31 mV at tt and 155 mV at ff_hot between the end of phase 2 and the output that the next stage holds.
+     - Major
+     - The bench read the output at the fall of p1d, after trk had risen. It now reads just ahead of the fall of p1, where the next stage's charge is fixed, and the integrator under test is loaded by the next stage's sampling branches. What is left is 0.04 to 0.14 mV on the schematic. The bound of 1 mV is derived in the design notes.
+     - ``integrator`` bench, row ``integrator_sample_error`` (own) in both configurations, on the schematic and on the extracted layout.
+   * - 12
+     - The stability bench redrew the integrator network with one 1 pF Cs, so a change to the integrator never reached the phase-margin rows.
+     - Major
+     - The integrator is split into the OTA, two ``sampling_branch`` cells and two ``cls_feedback`` cells. The stability bench places the same cells with its loop breaks, and the integrator bench loads its integrators with ``sampling_branch``.
+     - ``ota_loop`` rows ``ota_phase_margin``, ``ota_cm_phase_margin`` and ``ota_hold_phase_margin`` at every corner.
+   * - 13
+     - Start-up was printed only as prose.
+     - Minor
+     - ``ota_loop`` runs the first integrator's cells with the clock generator from zero and prints ``startup_cycles`` (2, 6 and 7 cycles at tt, ss_cold and ff_hot).
+     - Locked row ``ota_startup`` at every corner.
+   * - 14
+     - The budget did not close with the levers named.
+     - Critical
+     - The integrator bench runs 41 cycles (150 s at ss_cold), the DC test 200 cycles. The modulator runs, with the solver settings that keep them sound, take 815 to 968 s, so the total stays over 125 CPU-minutes.
+     - ``.ci/run`` totals; *pending* (``ci_budget``).
+   * - 15
+     - The model bench and its fault cost more than the budget first allowed.
+     - Critical
+     - Taken with the model.
+     - *pending* (``model``, ``fault_model``).
+   * - 16
+     - The counter bench needs no corner runs.
+     - Major
+     - Taken with the counter.
+     - *pending* (``test_counter``, ``fault_logic``).
+   * - 17
+     - Removing wire loads for LVS would also remove them from the stability bench.
+     - Major
+     - The estimates stay in ``circuit/``. ``scripts/lvs_netlist.py`` writes the LVS netlist without them, and the drawn integrator is simulated from its extraction.
+     - ``signoff/integrator.toml`` (LVS and the extracted ``integrator`` bench); ``ota_loop`` on the schematic with the estimates.
+   * - 18
+     - A dummy ring around the capacitor array exceeds the planned area.
+     - Major
+     - Dummies only where the matching needs them (see the layout section of the datasheet for the drawn area).
+     - DRC and LVS of ``signoff/integrator.toml``.
