@@ -138,3 +138,8 @@ The third review was made on the first cut on transistors and on the plan for th
      - Major
      - Dummies only where the matching needs them (see the layout section of the datasheet for the drawn area).
      - DRC and LVS of ``signoff/integrator.toml``.
+   * - A
+     - Two architecture changes were read by one reviewer after they had been built and before CI: the decision hold on a sampled node, and the integrator split into its cells. The read found the hold sound, and that it also closes a race in which a fast decision at the fall of p2 could reach the DAC selects before p2d falls. It found that the hold node is never sampled during the supply ramp, when phase 2 is static, and that it drifts towards mid-rail if the clock stops. The split was compared device by device with the single-file integrator after flattening both (99 elements, the same nets and sizes).
+     - Architecture
+     - None needed for operation with a running clock. A stopped clock is outside the specification, and the DAC state during the supply ramp ends with the ramp.
+     - ``tests/test_netlist.py`` for the hold wiring; ``modulator_dc`` and ``dc_test`` with ``unstable_cycles`` at every corner.
