@@ -4,7 +4,7 @@ CONFIG := signoff/jasclsdelta.toml
 CORNER ?= tt
 BENCH ?= modulator_dc
 
-.PHONY: setup modulator sim unit check cases clean
+.PHONY: setup modulator sim unit check cases gds png clean
 
 setup:
 	@scripts/install
@@ -23,6 +23,14 @@ unit: setup
 # unit tests, then the whole sign-off
 check: unit
 	signoff run $(CONFIG)
+
+# the drawn integrator and its LVS netlist
+gds:
+	python3 layout/integrator.py
+	python3 scripts/lvs_netlist.py
+
+png: gds
+	python3 scripts/layout_png.py
 
 cases:
 	python3 tests/cases/make_cases.py
