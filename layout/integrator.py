@@ -566,6 +566,7 @@ ARRAY_ROWS = [
     [("cf", "", "p"), ("cf", "", "n"), ("cf", "", "n"), ("cf", "", "p")],
     [("cf", "", "n"), ("cf", "", "p"), ("cf", "", "p"), ("cf", "", "n")],
 ]
+TAB = (6.0, 9.66)
 VERTICAL_M4 = {"top": 6.6, "out": 4.6, "sum": 3.4}
 VERTICAL_M3 = {"ha": 5.35, "hb": 4.2, "shift": 2.4, "out": 1.2}
 Y_JOG = 12.0
@@ -631,17 +632,25 @@ def capacitors(parts):
             ux = snap(ARRAY_X + column * PITCH_X)
             index = strips.index(bottom)
             sy = snap(uy - 0.45 - index * 0.7)
-            mim(pen, ux, uy, CAP, CAP, top, bottom, grow=(0.14, uy - sy + 0.3, 0.14, 0.14))
-            for xc in contacts(CAP - 1.0, 0.2, 0.6, 0.0):
-                pen.square("via2", ux + 0.5 + xc, sy, 0.1)
-            band = (uy + 0.6, uy + 7.3) if side == "p" else (uy + 8.36, uy + 15.06)
-            via3_field(pen, ux + 0.3, band[0], ux + 15.36, band[1], top)
+            mim(pen, ux, uy, CAP, CAP, top, bottom)
 
-        # straps over the row and strips under it, out to each side's verticals
+            # bottom plate: a narrow tab down to its own strip, to keep off the others
+            pen.rect("met3", ux + TAB[0], sy - 0.3, ux + TAB[1], uy, bottom)
+            for xc in contacts(TAB[1] - TAB[0], 0.2, 0.6, 0.2):
+                pen.square("via2", ux + TAB[0] + xc, sy, 0.1)
+
+            # top plate: covered by its own met4 only, with a tab to the strap beside the row
+            via3_field(pen, ux + 0.3, uy + 0.3, ux + 15.36, uy + 15.36, top)
+            if side == "p":
+                pen.rect("met4", ux + TAB[0], uy - 1.1, ux + TAB[1], uy + 0.3, top)
+            else:
+                pen.rect("met4", ux + TAB[0], uy + 15.36, ux + TAB[1], uy + 16.6, top)
+
+        # straps beside the row and strips under it, out to each side's verticals
         for side in "pn":
             units = [u for u in row if u[2] == side]
             top, _, top_key, _ = unit_nets(*units[0])
-            band = (uy + 0.6, uy + 7.3) if side == "p" else (uy + 8.36, uy + 15.06)
+            band = (uy - 1.1, uy - 0.3) if side == "p" else (uy + 15.8, uy + 16.6)
             xv = side_x(VERTICAL_M4[top_key], side)
             lo, hi = (xv - 0.3, array_right - 0.3) if side == "p" else (ARRAY_X + 0.3, xv + 0.3)
             pen.rect("met4", lo, band[0], hi, band[1], top)
