@@ -383,9 +383,6 @@ def check_shorts(pen):
         for lay, box, net in pen.wires:
             if lay == layer:
                 nets.setdefault(net, db.Region()).insert(box)
-        everything = db.Region()
-        for region in nets.values():
-            everything += region
         for net, region in nets.items():
             region.merge()
             others = db.Region()
@@ -394,7 +391,6 @@ def check_shorts(pen):
                     others += r
             hits = region.sized(round(space * 1000) - 1).interacting(others)
             for poly in hits.each():
-                close = others.interacting(db.Region(poly))
                 names = sorted({o for o, r in nets.items() if o != net and not r.interacting(db.Region(poly)).is_empty()})
                 box = poly.bbox()
                 print(f"integrator: short: {layer} {net} near {names} at ({box.left/1000:.2f}, {box.bottom/1000:.2f})", file=sys.stderr)
