@@ -144,6 +144,15 @@ Bound on the sample error
 Stability bench on the circuit's cells
    The stability bench first carried four copies of the network through its start-up transient, one for each injection of the two loop breaks, and took 277 CPU-seconds at tt. It now places one copy of the circuit's own sampling branch and CLS feedback cells and selects each injection with ``alter``, which gives the same margins in 157 s. KLU failed the operating point of the AC runs in the level-shift subphase, so the bench turns KLU on only before the transient.
 
+Integrator layout
+-----------------
+
+Top-plate straps over the other side
+   In the first drawing the top-plate straps of the capacitor array ran over the other side's units, and the extraction showed 43 to 46 fF from outn to sumn and from outp to sump. That charge enters each summing node from the wrong side's output. Each unit's top plate is now covered only by its own metal 4, each side's nets leave the array on its own edge, and the bottom plates are tapped through narrow tabs. Those couplings are gone. What is left between the sides is 39.7 fF from outp to outn, 21.8 fF between the shift nodes and 18.3 fF between the summing nodes, while each side's own output to summing-node coupling (about 96 fF) sits in parallel with its Cf.
+
+Area over the plan
+   The capacitor array is 4 columns by 5 rows of units, one kind a row (Cs, C_LS, C_LS, Cf, Cf), with both sides of each row on one centroid and the same number of edge units, and no dummies. The cell is 81.5 x 193.7 um (15,785 um2), over the plan's 0.1 x 0.1 mm and about 10 % over the restated 0.12 x 0.12 mm. Moving the CMFB capacitors from below the OTA into the empty middle of the feedback-switch rows would save about 11 um of height. This has not been drawn.
+
 Open at the end of the first cut
 --------------------------------
 
