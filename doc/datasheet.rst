@@ -129,3 +129,13 @@ The table gives the schematic figures of the ``.ci/run`` named in the README, at
 The change of the output during phase 1 includes a cycle right after a large step, which the level-shift subphase has not finished correcting by the end of phase 2. At ff_hot it reaches 155 mV and needs a look before the corners are closed.
 
 In the three mismatch samples the DC gain error is 0.37, 0.62 and 0.56 % at tt and 0.31, 1.05 and 2.53 % at ff_hot, so the 1 % limit at every corner is not met yet. At ss_cold the DC-gain measurement of every mismatch sample failed, because one to three bits of the bitstream jumped at the sample point inside phase 2. These jumps were a solver artefact of the comparator's SR latch. The decision is now held on a sampled node that drives both the DAC selects and dout, the benches run with gear integration and a 2 ns step limit, and no bit moves inside phase 2 in the runs made since. The mismatch samples have not all been rerun, so the row stays open (see the design notes).
+
+Layout
+------
+
+The first integrator is drawn by ``layout/integrator.py`` (``make gds``) and is 81.5 x 193.7 um (15,785 um2). Its capacitor array holds the Cs halves, Cf and C_LS of both sides as 20 units of cap_mim_m3_1 in 4 columns and 5 rows, one kind a row, with both sides of each row on one centroid. Cg sits beside its side's Cs row, and the OTA input pair is interdigitated. The layout passes the kit's KLayout DRC deck and Magic's full rules, matches its netlist without wire estimates in LVS, and is simulated from Magic's capacitance extraction in ``signoff/integrator.toml``. The other blocks are not drawn yet.
+
+.. image:: integrator_layout.png
+   :width: 40%
+
+The picture is made from the GDS by ``scripts/layout_png.py`` (``make png``).
