@@ -130,7 +130,7 @@ DC test in CI and the whole count
         - 0
         - 450 s
 
-   The first attempt at the whole count (``make dc-test-count CORNER=tt``) stopped at the bench's 20-minute time-out, so the bench now allows 60 minutes. The second attempt has no recorded result yet, so the whole count of this design is still open.
+   The first attempt at the whole count (``make dc-test-count CORNER=tt``) stopped at the bench's 20-minute time-out, so the bench now allows 60 minutes. The second attempt, ``make dc-test-count CORNER=tt`` on commit f2bfccc (the same circuit and benches as the CI run in the README), counted 768 ones in the 1,024 cycles (768 ideal), with a sinc2 count of 767.68, a summing-node common mode 0.51 mV from vcm and no unstable cycle, in 2,514 CPU-seconds. It was run at tt alone.
 
 Integrator benches
 ------------------
