@@ -130,4 +130,5 @@ print decision_ns
 print wrong_decisions
 print kickback_mv
 print supply_ua
+rusage time
 .endc

@@ -14,33 +14,42 @@ Every block is a hand-written SPICE subcircuit in `circuit/` on the kit's device
 
 ## Results
 
-Every figure below is from a schematic simulation on the kit's models, in the `.ci/run` of commit ffee836 (`signoff run`, nominal unless a mismatch sample is named), the last one run here. No layout is drawn and no model is built yet, so no figure is extracted or from the model. Rows not met, and parts not built, are listed in `signoff/pending`.
+The figures below come from the `.ci/run` of commit e4c5961 on a clean clone with an empty HOME (`signoff run` of both configurations, nominal unless a mismatch sample is named). "Schematic" figures simulate the blocks' SPICE netlists with their wire estimates. "Extracted" figures simulate the drawn integrator from Magic's capacitance extraction (`signoff/integrator.toml`), still driven by the clock generator's schematic and loaded by the next stage's sampling-branch schematic. No figure comes from the model, which is not built yet. Rows not met, and parts not built, are listed in `signoff/pending`.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Integrator effective gain, CLS on (`integrator.gain_db`) | >= 60 dB (extracted) | 72.7 dB | 77.8 dB | 67.9 dB |
-| Integrator gain, CLS off (`integrator.gain_cls_off_db`) | reported | 46.7 dB | 46.3 dB | 67.9 dB_OFF |
-| OTA phase margin, integrating phase | >= 60 deg | 97.3 deg | 88.2 deg | 94.0 deg |
-| OTA common-mode loop phase margin | >= 60 deg | 107.8 deg | 95.1 deg | 99.4 deg |
-| OTA hold-phase margin (own row) | >= 45 deg | 75.8 deg | 51.4 deg | 80.4 deg |
-| Modulator DC gain error, typical | <= 0.5 % | 0.185 % (0.185 %) | | |
-| Modulator DC gain error, three mismatch samples | <= 1 % | 0.37, 0.62, 0.56 % (not rerun) | measurement fails in all three (a bit changes at the sample point) | 0.31, 1.05, 2.53 % (sample 3 rerun: 0.062 %) |
-| Power, without the bench reference and clock | <= 1.0 mW | 0.580 mW (0.579 mW) | | |
-| Resonator coefficient g (own row) | 1/1300 to 1/500 | 1/566 | 1/605 | 1/796 |
-| Comparator decision at 1 mV (own row) | <= 20 ns | 0.71 ns | 1.26 ns | 0.53 ns |
-| DC-test count, sinc2 share of ones times 1,024 (own row) | 760 to 776 | (767.68) | (767.53) | (767.68) |
-| DC-test summing-node common mode from vcm (own row) | <= 50 mV | 0.11 mV (0.51 mV) | (5.08 mV) | (3.60 mV) |
-| Cycles in which dout moves outside the clock-high half (own rows) | 0 | (0 in modulator_dc and dc_test) | (0 in dc_test) | (0 in dc_test) |
-| SNDR at -6 dBFS, DR, model agreement | 76 dB, 78 dB, 0.3 % | model not built | | |
-| Test counter bench, reset, routing, slack | 0, 0, 0, >= 0 ns | not built | | |
+| Row | Limit | Source | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| Integrator effective gain, CLS on (`integrator_gain`) | >= 60 dB | extracted | 81.3 dB | 79.3 dB | 80.4 dB |
+| | | schematic | 84.3 dB | 82.2 dB | 84.0 dB |
+| Integrator gain, CLS off (reported) | | extracted | 45.4 dB | 44.6 dB | 45.2 dB |
+| | | schematic | 46.5 dB | 45.9 dB | 46.0 dB |
+| Sample error of the held output (`integrator_sample_error`, own) | <= 1 mV | extracted | 0.069 mV | 0.045 mV | 0.144 mV |
+| | | schematic | 0.138 mV | 0.037 mV | 0.144 mV |
+| OTA phase margin, integrating phase | >= 60 deg | schematic | 97.4 deg | 87.9 deg | 94.0 deg |
+| OTA common-mode loop phase margin | >= 60 deg | schematic | 108.0 deg | 95.1 deg | 99.4 deg |
+| OTA hold-phase margin (own) | >= 45 deg | schematic | 75.8 deg | 51.4 deg | 80.5 deg |
+| OTA start-up (`ota_startup`) | <= 20 cycles | schematic | 2 | 6 | 7 |
+| Modulator DC gain error, typical | <= 0.5 % | schematic | 0.185 % | | |
+| Modulator DC gain error, three mismatch samples | <= 1 % | schematic | 0.12, 0.00, 0.12 % | 0.12, 0.19, 0.12 % | 0.12, 0.06, 0.06 % |
+| Cycles with dout moving outside its window (own) | 0 | schematic | 0 (nominal and samples) | 0 (samples) | 0 (samples) |
+| Power, without the bench reference and clock | <= 1.0 mW | schematic | 0.579 mW | | |
+| Resonator coefficient g (own) | 1/1300 to 1/500 | schematic | 1/608 | 1/631 | 1/733 |
+| Comparator decision at 1 mV (own) | <= 20 ns | schematic | 0.71 ns | 1.26 ns | 0.53 ns |
+| Comparator wrong decisions at +/-1 mV (own) | 0 | schematic | 0 | 0 | 0 |
+| DC-test count, sinc2 share of ones times 1,024 (own) | 760 to 776 | schematic | 767.68 | 767.53 | 767.68 |
+| DC-test summing-node common mode from vcm (own) | <= 50 mV | schematic | 0.51 mV | 5.08 mV | 3.60 mV |
+| Drawn integrator area (reported) | | layout | 15,785 um2 (81.5 x 193.7 um) | | |
+| SNDR at -6 dBFS, DR, model agreement | 76 dB, 78 dB, 0.3 % | model | not built | | |
+| Test counter bench, reset, routing, slack | 0, 0, 0, >= 0 ns | | not built | | |
 
-Offset is untrimmed and only reported: -0.02 % of full scale at tt, and up to 0.49 % in the tt mismatch samples. The bitstream's weighted means at tt follow the input (about +0.25 and -0.25 FS). With CLS on the integrator's pole error is 1.3e-5 a cycle at a held state of 0.55 V per side and -2.3e-4 (a slow growth) at 0.1 V; with CLS off it is 4.6e-3.
+The rows `integrator_gain` and `integrator_sample_error` of `signoff/integrator.toml` are listed as pending although the extracted figures meet them: the sign-off judges a row as extracted only when every cell of its bench is drawn, and the clock generator and the next stage's sampling branch are not. The modulator configuration still simulates the integrator's schematic.
 
-Figures in parentheses come from `signoff sim` runs of one bench at one corner on the later commit that holds the comparator decision on a sampled node and runs the modulator benches with gear integration, KLU and a 2 ns step limit (see the design notes). Of the mismatch samples of `modulator_dc` only the third at ff_hot has been rerun since (0.062 %, no unstable cycle, 881 CPU-seconds), so the row `dc_gain_corners` stays open.
+The offset is untrimmed and only reported: 0.015 % of full scale at tt, and -0.15 to 0.59 % in the mismatch samples. The DC gain error moves in steps of 0.062 %, the resolution of the sinc2 estimator over 160 cycles. The whole DC-test count over 1,024 cycles, which CI does not run, counted 768 ones at tt (`make dc-test-count CORNER=tt`, see the design notes).
 
-The modulator benches print `unstable_cycles`, the cycles in which dout is away from a rail or changes between 0.5625 of a period after the rising clock edge and the next edge, read from the table at every time point. The first cut showed 7 to 12 such cycles in 400 at tt, from solver jumps of the comparator's SR latch. After the change the tt `modulator_dc` run and the `dc_test` runs at every corner show none, and `latch_jumps` (jumps of the SR latch while the comparator resets) is 0 as well.
+The corners outside CI (ss at 1.62 V and 85 C, ff at 1.62 V and 85 C, ff at 1.98 V and -40 C, and the passives against the transistors) were run once on the schematic with `make crossings`, and every block row was met there (`doc/crossings.rst`).
 
-The `modulator_dc` run (408 cycles with the supply ramp) took 968 CPU-seconds at tt and 815 at ss_cold, and the 200-cycle `dc_test` run 489, 402 and 450 CPU-seconds at tt, ss_cold and ff_hot, with up to seven other simulations on the 8-core machine. This is above the budget of 6 CPU-minutes a run. The corners beyond tt, ss_cold and ff_hot (ss hot, ff at low supply, passives against transistors) have not been run.
+CI time is over its budget, which is listed in `signoff/pending` as `ci_budget`. That run took 34 minutes wall on 8 cores and 239 CPU-minutes over 28 bench runs (the comparator runs, about 10 s each, printed no CPU time then). Each of the ten `modulator_dc` runs took 748 to 1,150 CPU-seconds, against 480 s allowed a run and most of the 125 CPU-minutes allowed in all. The `dc_test` runs took 358 to 397 s, the integrator bench 180 to 226 s on the schematic and 360 to 440 s extracted, and the planted integrator fault 133 to 138 s a corner. The solver settings that keep the modulator runs sound, and the cheaper ones that were tried, are in the design notes.
+
+The SR latch of the comparator still jumps inside phase 2 under the solver in some runs (`latch_jumps` of 2 to 13 in four of the ten `modulator_dc` runs). Since the decision is held on a sampled node while phase 2 lasts, no such jump reached dout or the DAC (`unstable_cycles` is 0 in every run).
 
 ## Using it
 
@@ -54,7 +63,7 @@ Run the unit tests and then the whole sign-off (this is what CI runs):
 
     make check
 
-While designing, run one bench at one corner with `make sim BENCH=integrator CORNER=ss_cold`. The DC-gain bench takes about 14 to 16 CPU-minutes a run, and `make modulator` runs four of them (the typical corner and three mismatch samples).
+While designing, run one bench at one corner with `make sim BENCH=integrator CORNER=ss_cold`. The DC-gain bench takes about 13 to 19 CPU-minutes a run, and `make modulator` runs four of them (the typical corner and three mismatch samples).
 
 The whole DC-test count (64 cycles to settle, 1,024 counted), which CI does not run, takes about 45 CPU-minutes at one corner:
 
