@@ -64,7 +64,7 @@ Blocks
 Performance
 -----------
 
-The table gives the schematic figures of the ``.ci/run`` named in the README, at the three sign-off corners. tt is 1.8 V and 27 C, ss_cold the slow process at 1.62 V and -40 C with resistors and capacitors high, and ff_hot the fast process at 1.98 V and 85 C with resistors and capacitors low.
+The table gives the figures of the ``.ci/run`` of commit e4c5961 at the three sign-off corners, from schematic simulations unless marked extracted. tt is 1.8 V and 27 C, ss_cold the slow process at 1.62 V and -40 C with resistors and capacitors high, and ff_hot the fast process at 1.98 V and 85 C with resistors and capacitors low.
 
 .. list-table::
    :header-rows: 1
@@ -73,62 +73,72 @@ The table gives the schematic figures of the ``.ci/run`` named in the README, at
      - tt
      - ss_cold
      - ff_hot
-   * - Integrator effective gain, CLS on
-     - 72.7 dB
-     - 77.8 dB
-     - 67.9 dB
-   * - Integrator gain, CLS off
-     - 46.7 dB
-     - 46.3 dB
-     - 46.4 dB
-   * - Largest OTA output excursion from vcm at the end of p1e, p1l, p2e, p2l (0.55 V state)
-     - 476, 13, 553, 13 mV
-     - 555, 23, 562, 24 mV
-     - 547, 14, 556, 34 mV
-   * - Estimate error of a 0.37 V per side step at the end of p2e
-     - 2.6 mV
-     - 2.8 mV
-     - 4.9 mV
-   * - Change of the output between the end of phase 2 and the next stage's sampling instant
-     - 31.5 mV
-     - 29.6 mV
-     - 155 mV
+   * - Integrator effective gain, CLS on, extracted
+     - 81.3 dB
+     - 79.3 dB
+     - 80.4 dB
+   * - Integrator effective gain, CLS on, schematic
+     - 84.3 dB
+     - 82.2 dB
+     - 84.0 dB
+   * - Integrator gain, CLS off, extracted
+     - 45.4 dB
+     - 44.6 dB
+     - 45.2 dB
+   * - Change of the held output at the next stage's sampling instant, extracted
+     - 0.07 mV
+     - 0.05 mV
+     - 0.14 mV
+   * - Largest OTA output excursion from vcm at the end of p1e, p1l, p2e, p2l (0.55 V state), schematic
+     - 554, 12, 550, 13 mV
+     - 565, 23, 560, 24 mV
+     - 551, 13, 551, 18 mV
    * - Estimation subphase t_e, non-overlap gap
-     - 78.3 ns, 3.9 ns
-     - 94.5 ns, 4.0 ns
-     - 72.7 ns, 4.4 ns
+     - 80.9 ns, 3.7 ns
+     - 96.8 ns, 3.8 ns
+     - 73.8 ns, 4.1 ns
    * - OTA differential, common-mode and hold-phase margins
      - 97, 108, 76 deg
      - 88, 95, 51 deg
      - 94, 99, 80 deg
    * - OTA open-loop gain, unity-gain frequency in the integrating phase
-     - 42.2 dB, 18.6 MHz
-     - 41.9 dB, 30.4 MHz
+     - 42.2 dB, 18.5 MHz
+     - 41.9 dB, 31.7 MHz
      - 41.7 dB, 18.3 MHz
+   * - OTA start-up from zero
+     - 2 cycles
+     - 6 cycles
+     - 7 cycles
    * - Resonator coefficient g
-     - 1/566
-     - 1/605
-     - 1/796
+     - 1/608
+     - 1/631
+     - 1/733
    * - Comparator decision at 1 mV, kickback
      - 0.71 ns, 2.6 mV
      - 1.26 ns, 1.9 mV
      - 0.53 ns, 3.5 mV
-   * - Modulator DC gain error (nominal)
+   * - Modulator DC gain error, nominal
      - 0.185 %
-     - 0.062 % (one ``signoff sim`` run with the decision hold)
-     - see below
-   * - DC-test sinc2 share of ones times 1,024 (768 ideal), summing-node common mode from vcm, from ``signoff sim`` runs with the decision hold
+     - 
+     - 
+   * - Modulator DC gain error, three mismatch samples
+     - 0.12, 0.00, 0.12 %
+     - 0.12, 0.19, 0.12 %
+     - 0.12, 0.06, 0.06 %
+   * - Offset, three mismatch samples (untrimmed)
+     - -0.15, 0.31, 0.56 % FS
+     - -0.15, 0.23, 0.59 % FS
+     - -0.12, 0.26, 0.54 % FS
+   * - DC-test sinc2 share of ones times 1,024 (768 ideal), summing-node common mode from vcm
      - 767.68, 0.51 mV
      - 767.53, 5.08 mV
      - 767.68, 3.60 mV
-   * - Power
-     - 0.580 mW
-     - 0.47 mW (sample 1)
-     - 0.73 mW (sample 1)
+   * - Power (nominal at tt, sample 1 elsewhere)
+     - 0.579 mW
+     - 0.471 mW
+     - 0.727 mW
 
-The change of the output during phase 1 includes a cycle right after a large step, which the level-shift subphase has not finished correcting by the end of phase 2. At ff_hot it reaches 155 mV and needs a look before the corners are closed.
-
-In the three mismatch samples the DC gain error is 0.37, 0.62 and 0.56 % at tt and 0.31, 1.05 and 2.53 % at ff_hot, so the 1 % limit at every corner is not met yet. At ss_cold the DC-gain measurement of every mismatch sample failed, because one to three bits of the bitstream jumped at the sample point inside phase 2. These jumps were a solver artefact of the comparator's SR latch. The decision is now held on a sampled node that drives both the DAC selects and dout, the benches run with gear integration and a 2 ns step limit, and no bit moves inside phase 2 in the runs made since. The mismatch samples have not all been rerun, so the row stays open (see the design notes).
+The DC gain error is read through a sinc2 estimator whose step is 0.062 % here, so a figure of 0.00 % means an error below that step. The whole DC-test count over 1,024 cycles gave 768 ones at tt (``make dc-test-count CORNER=tt``).
 
 Layout
 ------

@@ -153,11 +153,11 @@ Top-plate straps over the other side
 Area over the plan
    The capacitor array is 4 columns by 5 rows of units, one kind a row (Cs, C_LS, C_LS, Cf, Cf), with both sides of each row on one centroid and the same number of edge units, and no dummies. The cell is 81.5 x 193.7 um (15,785 um2), over the plan's 0.1 x 0.1 mm and about 10 % over the restated 0.12 x 0.12 mm. Moving the CMFB capacitors from below the OTA into the empty middle of the feedback-switch rows would save about 11 um of height. This has not been drawn.
 
-Open at the end of the first cut
---------------------------------
+Closed since the first cut
+--------------------------
 
-DC gain over mismatch
-   In the first cut two of the three ff_hot mismatch samples of the ``modulator_dc`` bench missed the 1 % limit (1.05 and 2.53 %, with offsets of 0.73 and 1.16 % of full scale), and at ss_cold the measurement of every sample failed because bits jumped at the sample point. Those runs had the SR latch jumps described above. The ff_hot sample with seed 3, which gave 2.53 % in the first cut, was run again with the decision hold and the new solver settings (``signoff sim ... modulator_dc --corner ff_hot --samples 3``, the other three runs of which were stopped to save time). It gave a gain error of 0.062 %, one step of the estimator, an offset of 0.54 % of full scale, no unstable cycle and no latch jump, in 881 CPU-seconds. The other mismatch samples have not been rerun with the decision hold and the new solver settings.
+DC gain over mismatch at ff_hot
+   Two of the three ff_hot mismatch samples of the first cut missed the 1 % limit (1.05 and 2.53 %), and at ss_cold every sample failed its measurement because bits changed at the sample point inside phase 2. Both came from the solver jumps of the SR latch described above, which the DAC followed. With the decision held on a sampled node and the solver settings above, the CI run of commit e4c5961 gave 0.00 to 0.19 % in all nine samples, with no unstable cycle.
 
-Summing-node common mode below a millivolt
-   The DC-test bench prints the first integrator's summing-node common mode from vcm in millivolts. It came out at 0.11 mV, and the sign-off took so small a value for a figure printed without its unit prefix and failed the row. The bench now declares that figure as printed in millivolts.
+SR latch jumps that remain
+   The post script of ``modulator_dc`` prints ``latch_jumps``, the changes of the SR latch while the comparator resets. In the same CI run four of the ten runs showed 2 to 13 of them (ff_hot sample 2 had 13). None reached dout or the DAC, because the hold node is isolated through phase 2. The SR latch and the subphase latches are still bistable nodes that a solver step can jump, so a run that shows unexpected CLS timing must be checked against a tighter rerun of its window.
