@@ -49,6 +49,8 @@ The corners outside CI (ss at 1.62 V and 85 C, ff at 1.62 V and 85 C, ff at 1.98
 
 CI time is over its budget, which is listed in `signoff/pending` as `ci_budget`. That run took 34 minutes wall on 8 cores and 239 CPU-minutes over 28 bench runs (the comparator runs, about 10 s each, printed no CPU time then). Each of the ten `modulator_dc` runs took 748 to 1,150 CPU-seconds, against 480 s allowed a run and most of the 125 CPU-minutes allowed in all. The `dc_test` runs took 358 to 397 s, the integrator bench 180 to 226 s on the schematic and 360 to 440 s extracted, and the planted integrator fault 133 to 138 s a corner. The solver settings that keep the modulator runs sound, and the cheaper ones that were tried, are in the design notes.
 
+The last `.ci/run`, on commit 7abcdfb (the same circuits and benches, with the comparator bench printing its CPU time), ended SIGNOFF OPEN on both configurations in 30.5 minutes wall and 201 CPU-minutes over 31 bench runs, with the `modulator_dc` runs at 759 to 848 CPU-seconds each. It is still over the budget.
+
 The SR latch of the comparator still jumps inside phase 2 under the solver in some runs (`latch_jumps` of 2 to 13 in four of the ten `modulator_dc` runs). Since the decision is held on a sampled node while phase 2 lasts, no such jump reached dout or the DAC (`unstable_cycles` is 0 in every run).
 
 ## Using it
