@@ -193,9 +193,10 @@ let step_error_mv = abs(ye - yl)/2*1e3
 echo "step_error_mv = $&step_error_mv"
 
 * sampled state on the next stage: y as p1 falls against y as the p2 before fell
-* The next stage's top plate opens at p1's fall and fixes its charge there. Both samples are
-* taken 2 ns ahead of the 50 % crossings, because each edge kicks y by 0.2 to 0.6 mV through
-* its own switches within the last nanosecond, and that kick is the next stage's own injection.
+* The next stage's top plate opens at p1's fall and fixes its charge there. y is read 2 ns ahead
+* of p2's fall, so the kick of this integrator's own switches at that edge counts in the error,
+* and 2 ns ahead of p1's fall, because the kick in the last nanosecond there is the next stage's
+* own top-plate injection.
 let sample_error = 0
 let edge_error = 0
 let worst_cycle = 0
