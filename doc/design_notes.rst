@@ -160,4 +160,4 @@ DC gain over mismatch at ff_hot
    Two of the three ff_hot mismatch samples of the first cut missed the 1 % limit (1.05 and 2.53 %), and at ss_cold every sample failed its measurement because bits changed at the sample point inside phase 2. Both came from the solver jumps of the SR latch described above, which the DAC followed. With the decision held on a sampled node and the solver settings above, the CI run of commit e4c5961 gave 0.00 to 0.19 % in all nine samples, with no unstable cycle.
 
 SR latch jumps that remain
-   The post script of ``modulator_dc`` prints ``latch_jumps``, the changes of the SR latch while the comparator's clock is low. In the same CI run four of the ten runs showed 2 to 13 of them (13 in ff_hot sample 2). Reading their times from the tables, all but one came in the first nanosecond after the rising clock edge, with the comparator clock still at 0 V, and one in the middle of phase 2. Both set inputs are high then, so they are taken to be solver jumps on the bistable latch, and they have not been rerun with a tighter solver. None reached dout or the DAC, because the comparator's decision overwrites the latch before p1 passes it to the hold node. The subphase latches of the clock generator are bistable too and are not counted by any figure, so a run that shows unexpected CLS timing must be checked against a tighter rerun of its window.
+   The post script of ``modulator_dc`` prints ``latch_jumps``, the changes of the SR latch while the comparator's clock is low. In the same CI run four of the ten runs showed 2 to 13 of them (13 in ff_hot sample 2). Reading their times from the tables, all but one came in the first nanosecond after the rising clock edge, with the comparator clock still at 0 V, and one in the middle of phase 2. Both set inputs are high then, so they are taken to be solver jumps on the bistable latch, and they have not been rerun with a tighter solver. None reached dout or the DAC, because the comparator's decision overwrites the latch before p1 ends and the hold node closes. The subphase latches of the clock generator are bistable too and are not counted by any figure, so a run that shows unexpected CLS timing must be checked against a tighter rerun of its window.

@@ -51,7 +51,7 @@ CI time is over its budget, which is listed in `signoff/pending` as `ci_budget`.
 
 The last `.ci/run`, on commit 7abcdfb (the same circuits and benches, with the comparator bench printing its CPU time), ended SIGNOFF OPEN on both configurations in 30.5 minutes wall and 201 CPU-minutes over 31 bench runs, with the `modulator_dc` runs at 759 to 848 CPU-seconds each. It is still over the budget.
 
-The SR latch of the comparator changed state while the comparator was held in reset in four of the ten `modulator_dc` runs (`latch_jumps` of 2 to 13). All but one of these changes came in the first nanosecond after the clock's rising edge, before the comparator's clock rises, and one came in the middle of phase 2. Both set inputs are high then, so no device drives such a change, and they are taken to be solver jumps. They were not rerun with a tighter solver. None reaches a figure, because the comparator's next decision overwrites the latch before p1 passes it to the hold node, and the hold node that drives dout and the DAC is isolated through phase 2 (`unstable_cycles` is 0 in every run).
+The SR latch of the comparator changed state while the comparator was held in reset in four of the ten `modulator_dc` runs (`latch_jumps` of 2 to 13). All but one of these changes came in the first nanosecond after the clock's rising edge, before the comparator's clock rises, and one came in the middle of phase 2. Both set inputs are high then, so no device drives such a change, and they are taken to be solver jumps. They were not rerun with a tighter solver. None reaches a figure, because the comparator's next decision overwrites the latch before p1 ends and the hold node closes, and the hold node that drives dout and the DAC is isolated through phase 2 (`unstable_cycles` is 0 in every run).
 
 ## Using it
 
