@@ -95,6 +95,31 @@ Transient CPU time
 
    The settings were checked against tighter runs in two ways. In the 48-cycle window the bitstream of gear with a 2 ns limit equals that of the reference run bit for bit. The whole ss_cold run with a 4 ns limit gave the same ``gain_error_pct`` (0.0617 %), ``offset_pct`` (0.0154 %), ``unstable_cycles`` and ``latch_jumps`` (both 0) as with 2 ns. A whole run tighter than 2 ns has not been made.
 
+Attempts on the CI time budget
+   The budget allows 480 CPU-seconds for one bench run and 125 CPU-minutes in all, and the ten ``modulator_dc`` runs of 408 cycles are most of it. Three settings were run as whole runs:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - CPU time of a ``modulator_dc`` run
+        - Run
+        - Result
+      * - Damped trapezoidal rule (xmu=0.45), no KLU (the first cut)
+        - 453 to 610 s
+        - CI of the first cut
+        - Inside 480 s in part, but the SR latch jumped inside phase 2 and the DAC followed, so the figures were not sound
+      * - Gear, KLU and a 2 ns step limit, with the decision hold
+        - 748 to 1,150 s, then 759 to 848 s
+        - CI of e4c5961, then CI of 7abcdfb
+        - Sound (equal bits to the tight run in the window above), over the budget
+      * - Gear, KLU and a 4 ns step limit
+        - 733 s at ss_cold
+        - ``signoff sim ... modulator_dc --corner ss_cold`` on commit 03dbe50
+        - The same figures at ss_cold, but the last two bits of the 48-cycle window differed from the tight run, so it was not taken
+
+   The fastest sound-looking setting in the 48-cycle window (damped trapezoidal rule with xmu=0.49, KLU and a 2 ns limit, 68 s against 87 s for gear) kept the bits but left a 12.3 mV error on the second integrator against 2.2 mV for gear, and it was not run as a whole run. The budget stays open as ``ci_budget``.
+
 DC test in CI and the whole count
    The ``dc_test`` bench runs 200 cycles after the supply ramp with the DC test input selected, and its post script prints ``count``, the sinc2-weighted share of ones over the 160 cycles after 40 settling cycles times 1,024. The whole count over 1,024 cycles after 64 settling cycles, as the test counter makes it, is the same bench with ``cycles=1088``. Run it with ``make dc-test-count CORNER=tt``, which prints ``counted_ones`` as well, at one corner only.
 
