@@ -49,7 +49,7 @@ The corners outside CI (ss at 1.62 V and 85 C, ff at 1.62 V and 85 C, ff at 1.98
 
 CI time is over its budget, which is listed in `signoff/pending` as `ci_budget`. That run took 34 minutes wall on 8 cores and 239 CPU-minutes over 28 bench runs (the comparator runs, about 10 s each, printed no CPU time then). Each of the ten `modulator_dc` runs took 748 to 1,150 CPU-seconds, against 480 s allowed a run and most of the 125 CPU-minutes allowed in all. The `dc_test` runs took 358 to 397 s, the integrator bench 180 to 226 s on the schematic and 360 to 440 s extracted, and the planted integrator fault 133 to 138 s a corner. The solver settings that keep the modulator runs sound, and the cheaper ones that were tried, are in the design notes.
 
-The last `.ci/run`, on commit 7abcdfb (the same circuits and benches, with the comparator bench printing its CPU time), ended SIGNOFF OPEN on both configurations in 30.5 minutes wall and 201 CPU-minutes over 31 bench runs, with the `modulator_dc` runs at 759 to 848 CPU-seconds each. It is still over the budget.
+The last `.ci/run`, on commit 627374e (the same circuits and benches, with the comparator bench printing its CPU time and corrected comments), ended SIGNOFF OPEN on both configurations in 32.5 minutes wall and 223 CPU-minutes over 31 bench runs, with the `modulator_dc` runs at 800 to 993 CPU-seconds each. It is still over the budget.
 
 The SR latch of the comparator changed state while the comparator was held in reset in four of the ten `modulator_dc` runs (`latch_jumps` of 2 to 13). All but one of these changes came in the first nanosecond after the clock's rising edge, before the comparator's clock rises, and one came in the middle of phase 2. Both set inputs are high then, so no device drives such a change, and they are taken to be solver jumps. They were not rerun with a tighter solver. None reaches a figure, because the comparator's next decision overwrites the latch before p1 ends and the hold node closes, and the hold node that drives dout and the DAC is isolated through phase 2 (`unstable_cycles` is 0 in every run).
 
