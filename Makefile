@@ -34,11 +34,12 @@ gds:
 png: gds
 	python3 scripts/layout_png.py
 
-# unit tests, then both sign-off configurations side by side
+# unit tests, then both sign-off configurations side by side on their own share of the cores
 check: unit gds
-	@mkdir -p build; status=0; \
-	signoff run $(DRAWN) > build/integrator_signoff.log 2>&1 & drawn=$$!; \
-	signoff run $(CONFIG) || status=1; \
+	@mkdir -p build; status=0; cores=$$(nproc); \
+	drawn_jobs=$$(( cores >= 4 ? 2 : 1 )); jobs=$$(( cores > drawn_jobs ? cores - drawn_jobs : 1 )); \
+	signoff run $(DRAWN) -j $$drawn_jobs > build/integrator_signoff.log 2>&1 & drawn=$$!; \
+	signoff run $(CONFIG) -j $$jobs || status=1; \
 	wait $$drawn || status=1; \
 	cat build/integrator_signoff.log; \
 	exit $$status

@@ -131,4 +131,5 @@ print wrong_decisions
 print kickback_mv
 print supply_ua
 rusage time
+shell python3 $ROOT/scripts/bench_cpu.py
 .endc

@@ -35,5 +35,6 @@ echo "sum_cm_error_mv = $&sum_cm_error_mv"
 * bitstream table for the post script, at every time point so that no glitch is lost
 wrdata dc_test.txt v(clk) v(dout) v(dc_test)
 rusage time
+shell python3 $ROOT/scripts/bench_cpu.py
 .endc
 .end

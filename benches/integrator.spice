@@ -234,5 +234,6 @@ echo "sample error worst in cycle $&worst_cycle at a held state of $&worst_state
 echo "sample error at the 50 % crossings, kicks included: $&edge_error_mv mV"
 echo "sample_error_mv = $&sample_error_mv"
 rusage time
+shell python3 $ROOT/scripts/bench_cpu.py
 .endc
 .end

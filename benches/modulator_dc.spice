@@ -36,5 +36,6 @@ let xin = v(inp_s) - v(inn_s)
 let fs = v(vrefp_s) - v(vrefn_s)
 wrdata modulator_dc.txt v(clk) v(dout) xin fs v(xmod.q) v(xmod.cmp)
 rusage time
+shell python3 $ROOT/scripts/bench_cpu.py
 .endc
 .end

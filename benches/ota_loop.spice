@@ -365,5 +365,6 @@ print dc_gain_db
 print unity_gain_mhz
 print startup_cycles
 rusage time
+shell python3 $ROOT/scripts/bench_cpu.py
 .endc
 .end

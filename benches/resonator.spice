@@ -76,5 +76,6 @@ let drift_uv = slope_zero*1e6
 echo "g = $&resonator_g"
 echo "zero_input_drift_uv = $&drift_uv"
 rusage time
+shell python3 $ROOT/scripts/bench_cpu.py
 .endc
 .end
