@@ -17,8 +17,10 @@ vdct dct_s 0 0
 * Gear with a 2 ns step limit. Trapezoidal steps of up to 15 ns in the quiet part of phase 2 jumped
 * the comparator's SR latch and the subphase latches when the slow ramp detector switched, and a damped
 * trapezoidal rule (xmu=0.45) bleeds charge from the integrators in proportion to the step.
+* trtol=20 lets the steps at the phase edges grow. Over 40 cycles it moved the first integrator's
+* held state by at most 0.44 mV from a run at reltol=1e-4 and 0.5 ns, against 0.16 mV at the default.
 .param max_step=2n
-.option klu method=gear
+.option klu method=gear trtol=20
 .tran {period/8} {tstop} 0 {max_step}
 .control
 set wr_singlescale

@@ -185,4 +185,4 @@ DC gain over mismatch at ff_hot
    Two of the three ff_hot mismatch samples of the first cut missed the 1 % limit (1.05 and 2.53 %), and at ss_cold every sample failed its measurement because bits changed at the sample point inside phase 2. Both came from the solver jumps of the SR latch described above, which the DAC followed. With the decision held on a sampled node and the solver settings above, the CI run of commit e4c5961 gave 0.00 to 0.19 % in all nine samples, with no unstable cycle.
 
 SR latch jumps that remain
-   The post script of ``modulator_dc`` prints ``latch_jumps``, the changes of the SR latch while the comparator's clock is low. In the same CI run four of the ten runs showed 2 to 13 of them (13 in ff_hot sample 2). Reading their times from the tables, all but one came in the first nanosecond after the rising clock edge, with the comparator clock still at 0 V, and one in the middle of phase 2. Both set inputs are high then, so they are taken to be solver jumps on the bistable latch, and they have not been rerun with a tighter solver. None reached dout or the DAC, because the comparator's decision overwrites the latch before p1 ends and the hold node closes. The subphase latches of the clock generator are bistable too and are not counted by any figure, so a run that shows unexpected CLS timing must be checked against a tighter rerun of its window.
+   The post script of ``modulator_dc`` prints ``latch_jumps``, the changes of the SR latch while the comparator's clock is low. In the same CI run four of the ten runs showed 2 to 13 of them (13 in ff_hot sample 2). Reading their times from the tables, all but one came in the first nanosecond after the rising clock edge, with the comparator clock still at 0 V, and one in the middle of phase 2. Both set inputs are high then. The first of the 13 in ff_hot sample 2 (cycle 2, 4.0041 us) was rerun from the start of that run's deck to 6 ns past the edge, once with the bench's settings and once with reltol=1e-5 and a 0.05 ns step limit (203 s), saving the comparator's outputs, set inputs, latch nodes, the phases and the hold node. With the bench's settings q fell from 1.98 V to 0.27 V in one 0.24 ns step as the clock rose, 0.6 ns before the comparator's clock, with both set inputs at 1.98 V. With the tight settings q held through the clock edge, and the comparator's evaluation then cleared it at 4.0050 us, the same decision that the bench's run reached. The jumps at the clock edge are therefore solver jumps on the bistable latch, and they reach nothing, because the comparator's decision overwrites the latch before p1 rises and the hold gate turns on. The one change in the middle of phase 2 has not been rerun. The subphase latches of the clock generator are bistable too and are not counted by any figure, so a run that shows unexpected CLS timing must be checked against a tighter rerun of its window.
