@@ -1,8 +1,9 @@
 Clock generator timing with both integrators' gate loads
 * The decision q is high in cycle 2 and low in cycle 3, and dc_test is low in cycle 2 and
-* high in cycle 3, so every select switches once in the two measured cycles.
+* high in cycle 3, so every select switches once in the two measured cycles. cls_off rises
+* late in cycle 3 and holds trk through cycle 4.
 .param period=390.625n
-.param tstop={4.25*period+10n}
+.param tstop={5.25*period+10n}
 
 * supply, bias and mode pins
 vsup vdd 0 {vdd}
@@ -14,7 +15,8 @@ vq q_s 0 pwl(0 0 {2.25*period+20n} 0 {2.25*period+21n} {vdd} {3.25*period+20n} {
 rq q_s q 1k
 vdct dct_s 0 pwl(0 0 {2.9*period} 0 {2.9*period+1n} {vdd})
 rdct dct_s dc_test 1k
-rcls 0 cls_off 1k
+vcls cls_s 0 pwl(0 0 {4*period} 0 {4*period+1n} {vdd})
+rcls cls_s cls_off 1k
 
 xcg clk cls_off dc_test q ibc p1 p1b p1d p1db p2 p2b p2d p2db trk trkb ser serb dp dpb dn dnb smp smpb tst tstb cmp vdd 0 clockgen
 
@@ -49,6 +51,7 @@ xlcmpn mid cmp mid 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 xlcmpp mid cmp mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four reset devices
 
 .csparam period={period}
+.csparam tstop={tstop}
 .csparam supply={vdd}
 .tran 0.1n {tstop} 0 0.2n
 .control
@@ -111,9 +114,17 @@ foreach net p1 p1b p1d p1db p2 p2b p2d p2db trk trkb ser serb dp dpb smp smpb dn
   if edge_ns > slowest_edge_ns
     let slowest_edge_ns = edge_ns
   end
-  echo "$net rise and fall (ns): $&edge_rise $&edge_fall"
+  let rise_ns = edge_rise*1e9
+  let fall_ns = edge_fall*1e9
+  echo "$net rise and fall (ns): $&rise_ns $&fall_ns"
 end
 echo "slowest_edge_ns = $&slowest_edge_ns"
+
+* Check that trk stays high with cls_off
+let from = 4*period + 20n
+meas tran trk_min min v(trk) from=$&from to=$&tstop > /dev/null
+let cls_off_trk_min = trk_min/supply
+echo "cls_off_trk_min = $&cls_off_trk_min"
 rusage time
 shell python3 $ROOT/scripts/bench_cpu.py
 .endc

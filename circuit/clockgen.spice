@@ -81,12 +81,12 @@ xrampana ra p1 ramp_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xrampanb ra clk rampa_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch only, the source sets the rate
 xrampanc rampa_s p2b ramp_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch only, the source sets the rate
 xcrampa ra vss sky130_fd_pr__cap_mim_m3_1 w=9.32 l=9.32 $ 0.18 pF, t_e of about 85 ns
-xrampbpb rb_s ckb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pair at twice the width, fast precharge
-xrampbpc rb p2 rb_s vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pair at twice the width, fast precharge
+xrampbpa rb_s ckb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pair at twice the width, fast precharge
+xrampbpb rb p2 rb_s vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pair at twice the width, fast precharge
 xrampbna rb p1b rampb_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch only, the source sets the rate
 xrampbnb rampb_s ckb ramp_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch only, the source sets the rate
 xrampbnc rampb_s p2 ramp_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch only, the source sets the rate
-xcrampb rb vss sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65 $ smaller than ramp a, whose detector device sits at the top of the stack and trips later
+xcrampb rb vss sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65 $ smaller than ramp a, because its detector device sits at the foot of the stack and trips lower
 
 * Estimation detector
 * The estimation subphase lasts while both ramps are high, and always with cls_off.
@@ -95,7 +95,7 @@ xdetnb det_s rb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=1 ad=0.4872 as=0.48
 xdetnc estb cls_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xdetpa estb ra det_t vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel keeps the slow ramp's crossover current small, LVT for the cold corner
 xdetpb estb rb det_t vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel keeps the slow ramp's crossover current small, LVT for the cold corner
-xdetpc det_t cls_off vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ wide, so the stack above the detector sets its threshold
+xdetpc det_t cls_off vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ wide, so the ramp devices set the detector's threshold
 xestn est estb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ squares the detector output for the select latch
 xestp est estb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ squares the detector output for the select latch
 
@@ -115,7 +115,8 @@ xserbn serb ser vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xserbp serb ser vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ CLS switches of two integrators
 
 * DAC selects
-* The held decision q drives the selects directly, each on the device far from the output.
+* The held decision q drives the selects directly. Its series devices sit away from the output
+* and its parallel devices are small, which keeps the output swing off the held node.
 xdpbna dpb p2d dpb_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair at twice the width
 xdpbnb dpb_s q vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair at twice the width
 xdpbpa dpb p2d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ DAC switch gates of two integrators
