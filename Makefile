@@ -5,7 +5,7 @@ DRAWN := signoff/integrator.toml
 CORNER ?= tt
 BENCH ?= modulator_dc
 
-.PHONY: setup modulator sim unit gds png check crossings dc-test-count cases clean
+.PHONY: setup modulator sim unit gds extract png check crossings dc-test-count cases clean
 
 setup:
 	@scripts/install
@@ -31,11 +31,18 @@ gds:
 	python3 layout/integrator.py
 	python3 scripts/lvs_netlist.py
 
+# Magic's extraction of the drawn integrator, then its fingers merged into the schematic's devices
+# Leave the merged netlist out of the configuration here, or else signoff copies it back in place of
+# Magic's. The layout fault builds gds alone, because the extraction refuses a layout that fails LVS.
+extract: gds
+	signoff extract $(DRAWN) integrator -D merged= --out build/extract
+	python3 scripts/merge_fingers.py
+
 png: gds
 	python3 scripts/layout_png.py
 
 # unit tests, then both sign-off configurations side by side on their own share of the cores
-check: unit gds
+check: unit extract
 	@mkdir -p build; status=0; cores=$$(nproc); \
 	drawn_jobs=$$(( cores >= 4 ? 2 : 1 )); jobs=$$(( cores > drawn_jobs ? cores - drawn_jobs : 1 )); \
 	signoff run $(DRAWN) -j $$drawn_jobs > build/integrator_signoff.log 2>&1 & drawn=$$!; \
