@@ -175,6 +175,31 @@ Integrator layout
 Top-plate straps over the other side
    In the first drawing the top-plate straps of the capacitor array ran over the other side's units, and the extraction showed 43 to 46 fF from outn to sumn and from outp to sump. That charge enters each summing node from the wrong side's output. Each unit's top plate is now covered only by its own metal 4, each side's nets leave the array on its own edge, and the bottom plates are tapped through narrow tabs. Those couplings are gone. What is left between the sides is 39.7 fF from outp to outn, 21.8 fF between the shift nodes and 18.3 fF between the summing nodes, while each side's own output to summing-node coupling (about 96 fF) sits in parallel with its Cf.
 
+Fingers in the extraction
+   Magic extracts every finger of the drawn integrator as its own transistor, 183 against 94 in the schematic, so the extracted integrator bench cost about 1.8 times the schematic's CPU time in CI. ``scripts/merge_fingers.py``, which ``make extract`` runs after the GDS, folds the fingers of each device (same model, l, gate, bulk and source and drain pair) into one transistor with the summed w, ad, as, pd and ps, and keeps every capacitor and MIM device as extracted. Both configurations simulate this netlist. The merged transistor must also carry nf, the finger count. Without it the kit's models treat the device as one finger of the whole width, and the bench read the gain 1.7 dB high. The ``integrator`` bench at tt (``signoff sim signoff/integrator.toml integrator --corner tt``, Magic's own netlist with no ``extracted`` entry) gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Netlist
+        - ``gain_db``
+        - ``sample_error_mv``
+        - ``cpu_seconds``
+      * - Magic's, 183 transistors
+        - 81.259
+        - 0.0685
+        - 180.8
+      * - Merged without nf
+        - 82.928
+        - 0.067
+        - 124.0
+      * - Merged with nf (used)
+        - 81.305
+        - 0.070
+        - 124.8
+
+   The kit scales its process-corner threshold shift by the whole width, not the finger's, so at the outer corners a merged device is not exactly its fingers. In a DC check of 16 fingers of 8 um against one device of 128 um (pfet_01v8_lvt, l=0.5 um, 0.9 V from source to gate and to drain), the drain current with nf=16 agreed to 6 digits at tt and differed by 0.55 % at ss and 0.33 % at ff. Without nf it differed by 1.4 %, 0.33 % and 2.2 % at tt, ss and ff. The bench has not been compared at ss_cold and ff_hot.
+
 Area over the plan
    The capacitor array is 4 columns by 5 rows of units, one kind a row (Cs, C_LS, C_LS, Cf, Cf), with both sides of each row on one centroid and the same number of edge units, and no dummies. The cell is 81.5 x 193.7 um (15,785 um2), over the plan's 0.1 x 0.1 mm and about 10 % over the restated 0.12 x 0.12 mm. Moving the CMFB capacitors from below the OTA into the empty middle of the feedback-switch rows would save about 11 um of height. This has not been drawn.
 

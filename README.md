@@ -41,7 +41,19 @@ The figures below come from the `.ci/run` of commit e4c5961 on a clean clone wit
 | SNDR at -6 dBFS, DR, model agreement | 76 dB, 78 dB, 0.3 % | model | not built | | |
 | Test counter bench, reset, routing, slack | 0, 0, 0, >= 0 ns | | not built | | |
 
-The rows `integrator_gain` and `integrator_sample_error` of `signoff/integrator.toml` are listed as pending although the extracted figures meet them: the sign-off judges a row as extracted only when every cell of its bench is drawn, and the clock generator and the next stage's sampling branch are not. The modulator configuration still simulates the integrator's schematic.
+The rows `integrator_gain` and `integrator_sample_error` of `signoff/integrator.toml` are listed as pending although the extracted figures meet them: the sign-off judges a row as extracted only when every cell of its bench is drawn, and the clock generator and the next stage's sampling branch are not.
+
+Both configurations now simulate the drawn integrator from Magic's extraction with the fingers of each transistor merged (`make extract`, see the design notes), so both integrators of every modulator run are the drawn cell. The CI figures above predate this. Single `signoff sim` runs at tt gave:
+
+| Bench | Figure | Schematic | Magic's extraction | Merged extraction |
+|---|---|---|---|---|
+| `integrator` (`signoff/integrator.toml`) | `gain_db` | 84.46 dB | 81.26 dB | 81.31 dB |
+| | `sample_error_mv` | 0.143 mV | 0.069 mV | 0.070 mV |
+| | `cpu_seconds` | 117 s | 181 s | 125 s |
+| `modulator_dc` (`signoff/jasclsdelta.toml`) | `gain_error_pct` | 0.062 % | not run | 0.062 % |
+| | `power_mw` | 0.579 mW | | 0.580 mW |
+| | `unstable_cycles` | 0 | | 0 |
+| | `cpu_seconds` | 800 s | | 869 s |
 
 The offset is untrimmed and only reported: 0.015 % of full scale at tt, and -0.15 to 0.59 % in the mismatch samples. The DC gain error moves in steps of 0.062 %, the resolution of the sinc2 estimator over 160 cycles. The whole DC-test count over 1,024 cycles, which CI does not run, counted 768 ones at tt (`make dc-test-count CORNER=tt`, see the design notes).
 
