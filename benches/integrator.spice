@@ -1,11 +1,11 @@
 Integrator pole error with and without CLS
-* Three integrators under test, each loaded by the next stage's two sampling branches:
-* CLS on at held states of 0.55 V and 0.1 V per side, and CLS off at 0.55 V (trk tied high
-* and ser low, as the clock generator decodes cls_off). The decision q is low through the
-* supply ramp and the two set cycles and high after them, so every integrator then holds
-* its state with zero net charge (x = +FS with dp). The pole error comes from the
-* difference of the positive and the negative decay, which cancels the drift from charge
-* injection.
+* Three integrators under test: CLS on at held states of 0.55 V and 0.1 V per side, and
+* CLS off at 0.55 V (trk tied high and ser low, as the clock generator decodes cls_off).
+* The two with CLS are each loaded by a whole second integrator wired as in the modulator.
+* The decision q is low through the supply ramp and the two set cycles and high after
+* them, so every integrator under test then holds its state with zero net charge (x = +FS
+* with dp). The pole error comes from the difference of the positive and the negative
+* decay, which cancels the drift from charge injection.
 * The DAC acts while the supply ramps (phase 2 is static then), which adds +0.4 V to
 * every differential state, so the set cycles aim 0.4 V short.
 .param period=390.625n ramp=8 first=3 decay=12
@@ -24,19 +24,15 @@ vrn_src vrefn_s 0 pwl(0 0 {ramp*period} {vdd/2-0.4})
 rcm vcm_s vcm 50
 rrp vrefp_s vrefp 50
 rrn vrefn_s vrefn 50
-rhold vcm_s hold 50
-ibc vdd ibc pwl(0 0 {ramp*period} 5u)
 iba vdd iba pwl(0 0 {ramp*period} 10u)
 ibb vdd ibb pwl(0 0 {ramp*period} 10u)
 ibd vdd ibd pwl(0 0 {ramp*period} 10u)
+ibla vdd ibla pwl(0 0 {ramp*period} 5u)
+iblb vdd iblb pwl(0 0 {ramp*period} 5u)
 
-* clock; q low in cycles 0 and 1, then high, changing early in phase 1
-vclk clk_s 0 pulse(0 {vdd} {(ramp+0.25)*period} 1n 1n {period/2-1n} {period})
-rclk clk_s clk 50
+* q low in cycles 0 and 1, then high, changing early in phase 1
 vq q_s 0 pwl(0 0 {(ramp+2.25)*period+20n} 0 {(ramp+2.25)*period+21n} {vdd})
 rq q_s q 1k
-rcls 0 cls_off 1k
-rdct 0 dc_test 1k
 
 * inputs, one value a cycle from mid phase 2 of the cycle before
 * Three step cycles after the first decay take each state to its negative.
@@ -59,7 +55,7 @@ rc1 xa_p inc_p 100
 rc2 xa_n inc_n 100
 
 * phases
-xcg clk cls_off dc_test q ibc p1 p1b p1d p1db p2 p2b p2d p2db trk trkb ser serb dp dpb dn dnb smp smpb tst tstb cmp vdd 0 clockgen
+.include "$ROOT/benches/phases.spice"
 
 * CLS on
 xdut_a ina_p ina_n vcm vcm ya_p ya_n vrefp vrefn vcm iba p1 p1b p1d p1db p2 p2b p2d p2db trk trkb ser serb dp dpb dn dnb smp smpb tst tstb vdd 0 integrator
@@ -68,15 +64,15 @@ xdut_b inb_p inb_n vcm vcm yb_p yb_n vrefp vrefn vcm ibb p1 p1b p1d p1db p2 p2b 
 * CLS off
 xdut_c inc_p inc_n vcm vcm yc_p yc_n vrefp vrefn vcm ibd p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 0 vdd dp dpb dn dnb smp smpb tst tstb vdd 0 integrator
 
-* next stage's sampling branches
-* Wired as the second integrator's inputs (resonator input on vcm, test select low). Its
-* summing nodes are held at vcm by the bench, in place of its amplifier.
-xnext_ap ya_p hold vcm vrefp vrefn vrefp vcm vcm p1 p1b p2 p2b p1d p1db p2d p2db dp dpb dn dnb p1d p1db 0 vdd vdd 0 sampling_branch
-xnext_an ya_n hold vcm vrefn vrefp vcm vrefn vcm p1 p1b p2 p2b p1d p1db p2d p2db dp dpb dn dnb p1d p1db 0 vdd vdd 0 sampling_branch
-xnext_bp yb_p hold vcm vrefp vrefn vrefp vcm vcm p1 p1b p2 p2b p1d p1db p2d p2db dp dpb dn dnb p1d p1db 0 vdd vdd 0 sampling_branch
-xnext_bn yb_n hold vcm vrefn vrefp vcm vrefn vcm p1 p1b p2 p2b p1d p1db p2d p2db dp dpb dn dnb p1d p1db 0 vdd vdd 0 sampling_branch
-xnext_cp yc_p hold vcm vrefp vrefn vrefp vcm vcm p1 p1b p2 p2b p1d p1db p2d p2db dp dpb dn dnb p1d p1db 0 vdd vdd 0 sampling_branch
-xnext_cn yc_n hold vcm vrefn vrefp vcm vrefn vcm p1 p1b p2 p2b p1d p1db p2d p2db dp dpb dn dnb p1d p1db 0 vdd vdd 0 sampling_branch
+* second integrators
+* The loads integrate the held state with no loop around them and saturate within a few
+* cycles, which moves their summing nodes by up to 0.8 V from vcm.
+xnext_a ya_p ya_n vcm vcm za_p za_n vrefp vrefn vcm ibla p1 p1b p1d p1db p2 p2b p2d p2db trk trkb ser serb dp dpb dn dnb p1d p1db 0 vdd vdd 0 integrator
+xnext_b yb_p yb_n vcm vcm zb_p zb_n vrefp vrefn vcm iblb p1 p1b p1d p1db p2 p2b p2d p2db trk trkb ser serb dp dpb dn dnb p1d p1db 0 vdd vdd 0 integrator
+
+* CLS off: the next stage's sampling capacitors alone, to save CPU time
+cnext_cp yc_p vcm 1p
+cnext_cn yc_n vcm 1p
 
 .csparam period={period}
 .csparam ramp={ramp}
@@ -84,29 +80,23 @@ xnext_cn yc_n hold vcm vrefn vrefp vcm vrefn vcm p1 p1b p2 p2b p1d p1db p2d p2db
 .csparam second={second}
 .csparam decay={decay}
 .csparam half={vdd/2}
+.csparam te={te}
 .tran {period/8} {tstop}
 .control
 save v(ya_p) v(ya_n) v(yb_p) v(yb_n) v(yc_p) v(yc_n) v(vcm)
-+ v(xdut_a.vop) v(xdut_a.von) v(trk) v(p1) v(p2) v(p1d) v(clk)
++ v(xdut_a.vop) v(xdut_a.von) v(trk) v(p1) v(p2)
 run
 let ya = v(ya_p) - v(ya_n)
 let yb = v(yb_p) - v(yb_n)
 let yc = v(yc_p) - v(yc_n)
 let vo = max(abs(v(xdut_a.vop) - v(vcm)), abs(v(xdut_a.von) - v(vcm)))
 
-* clock generator timing in the middle of the first decay
+* subphase edge in the middle of the first decay
 let held = first + floor(decay/2)
 let t = (ramp + held + 0.25)*period - 10n
-meas tran p2_fall when v(p2)=$&half fall=1 td=$&t > /dev/null
-meas tran p1_rise when v(p1)=$&half rise=1 td=$&t > /dev/null
 meas tran trk_rise when v(trk)=$&half rise=1 td=$&t > /dev/null
-let t = trk_rise + 10n
-meas tran trk_fall when v(trk)=$&half fall=1 td=$&t > /dev/null
-let gap_ns = (p1_rise - p2_fall)*1e9
-let te_ns = (trk_fall - trk_rise)*1e9
 let edge = trk_rise - (ramp + held + 0.25)*period
-echo "gap_ns = $&gap_ns"
-echo "te_ns = $&te_ns"
+let te_ns = te*1e9
 
 * state at the end of phase 2 at both ends of each decay
 let end1 = (ramp + first + 1.25)*period - 2n

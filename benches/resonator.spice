@@ -15,15 +15,10 @@ rrp vrefp_s vrefp 50
 rrn vrefn_s vrefn 50
 ib1 vdd ib1 pwl(0 0 {ramp*period} 10u)
 ib2 vdd ib2 pwl(0 0 {ramp*period} 5u)
-ibc vdd ibc pwl(0 0 {ramp*period} 5u)
 
-* clock and decision held high, so dp follows p2d
-vclk clk_s 0 pulse(0 {vdd} {(ramp+0.25)*period} 1n 1n {period/2-1n} {period})
-rclk clk_s clk 50
+* decision held high, so dp follows p2d
 vq q_s 0 pwl(0 0 {ramp*period} {vdd})
 rq q_s q 1k
-rcls 0 cls_off 1k
-rdct 0 dc_test 1k
 
 * signal at +FS, resonator input stepped
 vinp inp_s 0 pwl(0 0 {ramp*period} {vdd/2+0.4})
@@ -35,8 +30,10 @@ vrsn resn_s 0 pwl(0 0 {ramp*period} {vdd/2} {tplus} {vdd/2} {tplus+1n} {vdd/2-rs
 rrsp resp_s resp 100
 rrsn resn_s resn 100
 
+* phases
+.include "$ROOT/benches/phases.spice"
+
 * integrator under test, loaded by the next stage
-xcg clk cls_off dc_test q ibc p1 p1b p1d p1db p2 p2b p2d p2db trk trkb ser serb dp dpb dn dnb smp smpb tst tstb cmp vdd 0 clockgen
 xdut inp inn resp resn yp yn vrefp vrefn vcm ib1 p1 p1b p1d p1db p2 p2b p2d p2db trk trkb ser serb dp dpb dn dnb smp smpb tst tstb vdd 0 integrator
 xload yp yn vcm vcm zp zn vrefp vrefn vcm ib2 p1 p1b p1d p1db p2 p2b p2d p2db trk trkb ser serb dp dpb dn dnb p1d p1db 0 vdd vdd 0 integrator
 
