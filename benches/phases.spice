@@ -4,8 +4,8 @@
 * The gap is the clock generator's widest (4.12 ns at ff_hot), which takes the most from
 * both phases, and the bottom-plate delay its longest (1.8 ns), which leaves the least
 * margin before the other phase rises. t_e is its longest (96.8 ns at ss_cold), because
-* that shortens the level-shift subphase and read 3.1 dB less integrator gain at tt than
-* the shortest (73.8 ns at ff_hot).
+* that shortens the level-shift subphase. At tt it read 3.2 dB (schematic) and 5.5 dB
+* (extracted) less integrator gain than the shortest t_e (73.8 ns at ff_hot).
 .param gap=4.12n bottom=1.8n te=96.8n edge=0.2n
 
 * Phase 2 falls 1 ns after the cycle starts, as behind the clock generator's input stage.
