@@ -66,7 +66,10 @@ xdut_c inc_p inc_n vcm vcm yc_p yc_n vrefp vrefn vcm ibd p1 p1b p1d p1db p2 p2b 
 
 * second integrators
 * The loads integrate the held state with no loop around them and saturate within a few
-* cycles, which moves their summing nodes by up to 0.8 V from vcm.
+* cycles, which moves their summing nodes by up to 0.8 V from vcm. Their currents in the shared
+* vcm and reference sources then follow the sign of the held state and read as leakage, so the
+* gain here is pessimistic: at tt on the schematic it read 78.9 dB, against 84.2 dB with the
+* loads on sources of their own, which stalled the solver in the supply ramp at ff_hot.
 xnext_a ya_p ya_n vcm vcm za_p za_n vrefp vrefn vcm ibla p1 p1b p1d p1db p2 p2b p2d p2db trk trkb ser serb dp dpb dn dnb p1d p1db 0 vdd vdd 0 integrator
 xnext_b yb_p yb_n vcm vcm zb_p zb_n vrefp vrefn vcm iblb p1 p1b p1d p1db p2 p2b p2d p2db trk trkb ser serb dp dpb dn dnb p1d p1db 0 vdd vdd 0 integrator
 
