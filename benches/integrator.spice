@@ -24,6 +24,14 @@ vrn_src vrefn_s 0 pwl(0 0 {ramp*period} {vdd/2-0.4})
 rcm vcm_s vcm 50
 rrp vrefp_s vrefp 50
 rrn vrefn_s vrefn 50
+
+* vcm and references of the loads
+vcm_next_src vcm_next_s 0 pwl(0 0 {ramp*period} {vdd/2})
+vrp_next_src vrefp_next_s 0 pwl(0 0 {ramp*period} {vdd/2+0.4})
+vrn_next_src vrefn_next_s 0 pwl(0 0 {ramp*period} {vdd/2-0.4})
+rcm_next vcm_next_s vcm_next 50
+rrp_next vrefp_next_s vrefp_next 50
+rrn_next vrefn_next_s vrefn_next 50
 iba vdd iba pwl(0 0 {ramp*period} 10u)
 ibb vdd ibb pwl(0 0 {ramp*period} 10u)
 ibd vdd ibd pwl(0 0 {ramp*period} 10u)
@@ -66,12 +74,11 @@ xdut_c inc_p inc_n vcm vcm yc_p yc_n vrefp vrefn vcm ibd p1 p1b p1d p1db p2 p2b 
 
 * second integrators
 * The loads integrate the held state with no loop around them and saturate within a few
-* cycles, which moves their summing nodes by up to 0.8 V from vcm. Their currents in the shared
-* vcm and reference sources then follow the sign of the held state and read as leakage, so the
-* gain here is pessimistic: at tt on the schematic it read 78.9 dB, against 84.2 dB with the
-* loads on sources of their own, which stalled the solver in the supply ramp at ff_hot.
-xnext_a ya_p ya_n vcm vcm za_p za_n vrefp vrefn vcm ibla p1 p1b p1d p1db p2 p2b p2d p2db trk trkb ser serb dp dpb dn dnb p1d p1db 0 vdd vdd 0 integrator
-xnext_b yb_p yb_n vcm vcm zb_p zb_n vrefp vrefn vcm iblb p1 p1b p1d p1db p2 p2b p2d p2db trk trkb ser serb dp dpb dn dnb p1d p1db 0 vdd vdd 0 integrator
+* cycles, which moves their summing nodes by up to 0.8 V from vcm. They take vcm and the
+* references from sources of their own, because their currents in shared ones follow the sign
+* of the held state and read as leakage (78.4 dB against 81.2 dB extracted at tt).
+xnext_a ya_p ya_n vcm_next vcm_next za_p za_n vrefp_next vrefn_next vcm_next ibla p1 p1b p1d p1db p2 p2b p2d p2db trk trkb ser serb dp dpb dn dnb p1d p1db 0 vdd vdd 0 integrator
+xnext_b yb_p yb_n vcm_next vcm_next zb_p zb_n vrefp_next vrefn_next vcm_next iblb p1 p1b p1d p1db p2 p2b p2d p2db trk trkb ser serb dp dpb dn dnb p1d p1db 0 vdd vdd 0 integrator
 
 * CLS off: the next stage's sampling capacitors alone, to save CPU time
 cnext_cp yc_p vcm 1p

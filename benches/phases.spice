@@ -31,7 +31,7 @@ vphase_ser phase_ser 0 pwl(0 1 {phase_start} 1
 
 * Scale to the supply, as the clock generator's drivers do
 * The phases come straight from these sources. A 500 ohm driver resistance in each phase
-* slowed the solver five times or more in the supply ramp at tt and ff_hot, so the drivers'
+* slowed the solver ten times or more in the supply ramp at tt and ff_hot, so the drivers'
 * output resistance is left out and the 0.2 ns edges stand for their edge rate.
 bp1 p1 0 v=v(vdd)*v(phase_p1)
 bp1b p1b 0 v=v(vdd)*(1-v(phase_p1))
