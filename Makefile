@@ -52,8 +52,8 @@ check: unit extract
 	exit $$status
 
 # block benches at the corners outside CI, table in doc/crossings.rst
-crossings: setup
-	python3 scripts/crossings.py
+crossings: setup extract
+	python3 scripts/crossings.py --jobs 5
 
 cases:
 	python3 tests/cases/make_cases.py

@@ -91,12 +91,10 @@ Held states set 0.4 V off
 Transient CPU time
    The first 400-cycle modulator transient took about 13 CPU-minutes at tt, against a plan of 3. About 460 MOSFETs cost 1.2 ms an iteration at about 7 iterations a time point. Repeated unit devices in the OTA and the bias mirrors were merged into single devices of the same total size, which keeps the mismatch statistics, and cut the time by about a quarter.
 
-   The sound settings above cost more than the first cut's damped trapezoidal rule. The whole ``modulator_dc`` run (408 cycles) took 968 s at tt and 815 s at ss_cold, and a 4 ns step limit took ss_cold to 733 s with the same figures. These runs shared the 8 cores with five to six other simulations. In the 48-cycle window with a 4 ns limit, 22 % of the time points were rejected and each accepted point took 6.4 Newton iterations at 0.67 ms of device evaluation each. About 230 of the 385 points a cycle lie in the 12 ns after each clock edge and around the subphase edges. A looser truncation tolerance (trtol=14) and looser current and voltage tolerances (abstol=1e-10, vntol=1e-5) saved nothing. The budget of 6 CPU-minutes a run is not met.
-
-   The settings were checked against tighter runs in two ways. In the 48-cycle window the bitstream of gear with a 2 ns limit equals that of the reference run bit for bit. The whole ss_cold run with a 4 ns limit gave the same ``gain_error_pct`` (0.0617 %), ``offset_pct`` (0.0154 %), ``unstable_cycles`` and ``latch_jumps`` (both 0) as with 2 ns. A whole run tighter than 2 ns has not been made.
+   ngspice's "Total analysis time" is wall time, not CPU time. The comparator bench pinned to one core took 9.2 s of analysis time alone and 19.4 s beside a busy loop on the same core, with 9.7 s of user CPU time in both. CI runs the two configurations side by side, each on every core, so the figures that CI printed before (800 to 1,150 s for a ``modulator_dc`` run) were up to about 1.6 times the CPU time: the same tt deck took 625 s alone. Every bench now prints ``cpu_seconds``, its ngspice process's user and system time from ``/proc`` (``scripts/bench_cpu.py``), and ``.ci/run`` sums those. ``make check`` gives the drawn integrator's configuration 2 cores and the modulator's the rest, so that the runs do not share a core.
 
 Attempts on the CI time budget
-   The budget allows 480 CPU-seconds for one bench run and 125 CPU-minutes in all, and the ten ``modulator_dc`` runs of 408 cycles are most of it. Three settings were run as whole runs:
+   The budget allows 480 CPU-seconds for one bench run and 125 CPU-minutes in all, and the ten ``modulator_dc`` runs of 408 cycles are most of it. In a 48-cycle window at tt the time points fall in about equal parts at the phase edges, where the clock generator's gates switch one after another, and in the quiet parts, where the step limit sets the step, and the devices' evaluation takes three quarters of the time. Each change below was checked in that window against a run at reltol=1e-4 with a 0.5 ns step limit, on the first integrator's state at the end of every cycle.
 
    .. list-table::
       :header-rows: 1
@@ -106,19 +104,35 @@ Attempts on the CI time budget
         - Run
         - Result
       * - Damped trapezoidal rule (xmu=0.45), no KLU (the first cut)
-        - 453 to 610 s
+        - 453 to 610 s (wall)
         - CI of the first cut
-        - Inside 480 s in part, but the SR latch jumped inside phase 2 and the DAC followed, so the figures were not sound
+        - The SR latch jumped inside phase 2 and the DAC followed, so the figures were not sound
       * - Gear, KLU and a 2 ns step limit, with the decision hold
-        - 748 to 1,150 s, then 759 to 848 s
-        - CI of e4c5961, then CI of 7abcdfb
-        - Sound (equal bits to the tight run in the window above), over the budget
+        - 748 to 1,150 s (wall), 625 s of CPU at tt alone
+        - CI of e4c5961, then the tt deck of that CI alone
+        - Sound, over the budget
       * - Gear, KLU and a 4 ns step limit
-        - 733 s at ss_cold
+        - 733 s (wall) at ss_cold
         - ``signoff sim ... modulator_dc --corner ss_cold`` on commit 03dbe50
-        - The same figures at ss_cold, but the last two bits of the 48-cycle window differed from the tight run, so it was not taken
+        - Not taken, the last two bits of the window differed from the tight run
+      * - trtol=20 (default 7), 2 ns
+        - 476 to 564 s
+        - ``signoff sim ... modulator_dc --samples 0`` at each corner on commit 6c01447
+        - 32 % fewer Newton iterations, first integrator within 0.44 mV of the tight run; gain errors 0.06, 0.12 and 0.19 %
+      * - Clock generator on 99 transistors in place of 178
+        - 566 s at tt with trtol=7
+        - ``signoff sim ... modulator_dc --corner tt --samples 0`` on the rebuilt clock generator
+        - About 10 % less, because the integrators now hold most of the devices
+      * - Both integrators from the drawn cell, fingers merged
+        - 384 s at tt with trtol=20, 2 ns
+        - ``signoff sim ... modulator_dc --corner tt --samples 0`` on commit b77a648
+        - 8 % more than the schematic, against about 50 % more with Magic's unmerged fingers
+      * - trtol=20 with a 3 ns step limit
+        - 312, 345 and 344 s at ss_cold, tt and ff_hot
+        - ``signoff sim ... modulator_dc --samples 0`` at each corner on commit 2c53448
+        - 38 % fewer Newton iterations than trtol=7 with 2 ns, first integrator within 0.56 mV (0.07 % of full scale) of the tight run against 0.15 mV; gain errors 0.19, 0.06 and 0.19 %, no unstable cycle
 
-   The fastest sound-looking setting in the 48-cycle window (damped trapezoidal rule with xmu=0.49, KLU and a 2 ns limit, 68 s against 87 s for gear) kept the bits but left a 12.3 mV error on the second integrator against 2.2 mV for gear, and it was not run as a whole run. The budget stays open as ``ci_budget``.
+   With the last settings the DC-test bench took 157 and 167 s at ss_cold and ff_hot, the integrator bench 56 to 59 s on the extraction, the resonator bench 40 s and the stability bench 96 s at ss_cold. Device bypass (``bypass=1``) cut the cost of an iteration by about 30 % but moved the first integrator by 0.8 to 1.9 mV from the tight run, with no order in trtol, so it was not taken. Looser current and voltage tolerances (abstol=1e-10, vntol=1e-5) and a larger Newton limit (itl4=30) saved nothing.
 
 DC test in CI and the whole count
    The ``dc_test`` bench runs 200 cycles after the supply ramp with the DC test input selected, and its post script prints ``count``, the sinc2-weighted share of ones over the 160 cycles after 40 settling cycles times 1,024. The whole count over 1,024 cycles after 64 settling cycles, as the test counter makes it, is the same bench with ``cycles=1088``. Run it with ``make dc-test-count CORNER=tt``, which prints ``counted_ones`` as well, at one corner only.
@@ -168,6 +182,15 @@ Bound on the sample error
 
 Stability bench on the circuit's cells
    The stability bench first carried four copies of the network through its start-up transient, one for each injection of the two loop breaks, and took 277 CPU-seconds at tt. It now places one copy of the circuit's own sampling branch and CLS feedback cells and selects each injection with ``alter``, which gives the same margins in 157 s. KLU failed the operating point of the AC runs in the level-shift subphase, so the bench turns KLU on only before the transient.
+
+Integrator benches on the drawn cell alone
+   The sign-off judges a row of the integrator on its extraction only when every cell of the bench is drawn, and the integrator and resonator benches were driven by the clock generator's schematic and loaded by the next stage's sampling branches. They now take their phases from ideal sources with 0.2 ns edges (``benches/phases.spice``), timed at the clock generator's widest gap (4.12 ns), longest bottom-plate delay (1.8 ns) and longest t_e (96.8 ns), and each integrator under test is loaded by a whole second integrator wired as in the modulator. The longest t_e is the worse end, by 3.2 dB on the schematic and 5.5 dB extracted at tt against the shortest. The loads run with no loop around them and saturate within a few cycles. Through shared vcm and reference sources their currents followed the sign of the held state and read as leakage (78.4 dB against 81.2 dB extracted at tt), so the loads have sources of their own. A 500 ohm driver resistance in each phase slowed the supply ramp at tt and ff_hot by ten times or more, and a 1 ohm one as well, so the phases have none.
+
+Resonator coefficient after the clock generator's rebuild
+   With the rebuilt clock generator the resonator bench read g = 1/550 at ss_cold on the schematic, against 1/631 with the old one, and the ideal phases give the same (1/560). Neither the edge rate (0.5 ns) nor the gap (3.85 ns) of the ideal phases moved it. A likely cause is the channel charge of the minimum Cg switches, which follows the resonator input and depends on the edges at the fall of p1d, but this has not been measured. On the extraction g is 1/576, 1/517 and 1/642 at tt, ss_cold and ff_hot, inside the window of 1/1300 to 1/500 but within 4 % of its upper end at ss_cold.
+
+CLS fault on the drawn integrator
+   The planted CLS fault first patched the schematic alone. With both configurations simulating the extraction, such a patch reaches no simulation, and in the drawn integrator's configuration LVS would catch it before the integrator bench. The fault now drives the tracking switch's NMOS from the level-shift subphase in the schematic and in the layout script alike, so LVS matches, and its copy builds ``make extract`` again. The integrator bench read 47.8 dB at tt with it.
 
 Integrator layout
 -----------------

@@ -91,22 +91,22 @@ The third review was made on the first cut on transistors and on the plan for th
    * - 9
      - In 128 cycles at tt the SR latch output jumped four times inside phase 2 with both set inputs high, and the DAC select followed, so the recorded bit could differ from the fed-back one.
      - Critical
-     - A window rerun with a tight solver showed no jump, so it is a solver artefact. The decision is sampled onto a node with no regenerative loop while p1 is high, and that node drives the DAC selects and dout. The modulator benches run with gear, KLU and a 2 ns step limit.
+     - A window rerun with a tight solver showed no jump, so it is a solver artefact. The decision is sampled onto a node with no regenerative loop while p1 is high, and that node drives the DAC selects and dout. The modulator benches run with gear and KLU, now with trtol=20 and a 3 ns step limit, which stay within 0.56 mV of a tight run on the first integrator (design notes).
      - ``unstable_cycles`` on ``modulator_dc`` and ``dc_test`` (rows ``modulator_unstable``, ``modulator_unstable_samples`` and ``dc_test_unstable``), ``latch_jumps`` printed beside it, and ``tests/test_netlist.py`` for the hold wiring.
    * - 11
      - The CI run is too slow, and the 1,088-cycle DC-test transient alone took 26 CPU-minutes.
      - Major
-     - The DC test in CI is a 200-cycle run at every corner with a sinc2 count, and the whole count is a make target. The sound solver settings cost more than the first cut's, so the modulator run is still above its budget.
-     - ``.ci/run`` prints the CPU time of every bench run and their total against 125 CPU-minutes and 8 a run. The modulator runs are over it, and the budget is *pending* (``ci_budget``).
+     - The DC test in CI is a 200-cycle run at every corner with a sinc2 count, and the whole count is a make target. ngspice's analysis time turned out to be wall time, so every bench now prints its process's CPU time. The clock generator was rebuilt on 99 transistors, the drawn integrator's fingers are merged for simulation, and the modulator runs take trtol=20 and a 3 ns step: 312 to 345 CPU-seconds a run.
+     - ``.ci/run`` prints ``cpu_seconds`` of every bench run and their total against 125 CPU-minutes and 8 a run, and fails when over it.
    * - 10
      - The integrator bench printed a sample error of 31 mV at tt and 155 mV at ff_hot between the end of phase 2 and the output that the next stage holds.
      - Major
-     - The bench read the output at the fall of p1d, after trk had risen. It now reads just ahead of the fall of p1, where the next stage's charge is fixed, and the integrator under test is loaded by the next stage's sampling branches. What is left is 0.04 to 0.14 mV on the schematic. The bound of 1 mV is derived in the design notes.
+     - The bench read the output at the fall of p1d, after trk had risen. It now reads just ahead of the fall of p1, where the next stage's charge is fixed, and the integrator under test is loaded by a whole second integrator. What is left is 0.04 to 0.06 mV on the extraction. The bound of 1 mV is derived in the design notes.
      - ``integrator`` bench, row ``integrator_sample_error`` (own) in both configurations, on the schematic and on the extracted layout.
    * - 12
      - The stability bench redrew the integrator network with one 1 pF Cs, so a change to the integrator never reached the phase-margin rows.
      - Major
-     - The integrator is split into the OTA, two ``sampling_branch`` cells and two ``cls_feedback`` cells. The stability bench places the same cells with its loop breaks, and the integrator bench loads its integrators with ``sampling_branch``.
+     - The integrator is split into the OTA, two ``sampling_branch`` cells and two ``cls_feedback`` cells. The stability bench places the same cells with its loop breaks. The integrator bench, which must hold only drawn cells, loads its integrators with a whole second integrator.
      - ``ota_loop`` rows ``ota_phase_margin``, ``ota_cm_phase_margin`` and ``ota_hold_phase_margin`` at every corner.
    * - 13
      - Start-up was printed only as prose.
@@ -116,8 +116,8 @@ The third review was made on the first cut on transistors and on the plan for th
    * - 14
      - The budget did not close with the levers named.
      - Critical
-     - The integrator bench runs 41 cycles (150 s at ss_cold), the DC test 200 cycles. The modulator runs, with the solver settings that keep them sound, take 815 to 968 s, so the total stays over 125 CPU-minutes.
-     - ``.ci/run`` totals; *pending* (``ci_budget``).
+     - The integrator bench runs 41 cycles (56 to 59 CPU-seconds extracted), the DC test 200 cycles (157 to 167 s). The modulator runs took 815 to 968 s of wall time under a shared core. The CPU accounting, the rebuilt clock generator, the merged fingers and the solver settings of finding 11 bring them to 312 to 345 CPU-seconds.
+     - ``.ci/run`` totals against the budget.
    * - 15
      - The model bench and its fault cost more than the budget first allowed.
      - Critical
@@ -143,3 +143,8 @@ The third review was made on the first cut on transistors and on the plan for th
      - Architecture
      - None needed for operation with a running clock. A stopped clock is outside the specification, and the DAC state during the supply ramp ends with the ramp.
      - ``tests/test_netlist.py`` for the hold wiring; ``modulator_dc`` and ``dc_test`` with ``unstable_cycles`` at every corner.
+   * - B
+     - The clock generator was rebuilt on 99 transistors in place of 178 and read by one reviewer after its first cut and before the CI run: each phase now starts from one starved NAND of the clock and the other phase's bottom-plate copy in place of the non-overlap latch, the two subphase ramps share one current source and one detector, and the trk and ser selects hold each other off. The read found the hazards of the old design kept (the gap stage drives gate capacitance alone, LVT shapers and detector for the cold corner, no subphase edge ahead of its phase edge, trk held with cls_off), and t_e now differs by up to 2.4 ns between the two phases at ss_cold.
+     - Architecture
+     - None. The resonator coefficient moved with the new edges (design notes).
+     - ``clockgen`` bench rows ``clockgen_gap``, ``clockgen_estimation``, ``clockgen_bottom_plate``, ``clockgen_edge``, ``clockgen_subphase_order`` and ``clockgen_cls_off`` at every corner; the modulator rows.

@@ -9,7 +9,7 @@ import subprocess
 import sys
 
 CONFIG = "scripts/crossings.toml"
-BENCHES = ["comparator", "resonator", "ota_loop", "integrator"]
+BENCHES = ["comparator", "clockgen", "resonator", "ota_loop", "integrator"]
 CORNERS = ["ss_hot_low", "ff_hot_low", "ff_cold_high", "ss_passives_low", "ff_passives_high"]
 LOGS = "build/crossings"
 TABLE = "doc/crossings.rst"
@@ -44,9 +44,10 @@ def write_table(commit):
         "Crossings",
         "=========",
         "",
-        "Each block's bench was run on the schematic at the corners below, which lie outside the three",
-        f"corners of CI. The table was written by ``scripts/crossings.py`` from a run of commit {commit}",
-        "(``make crossings``). Generated file: rerun the script to change it.",
+        "Each block's bench was run at the corners below, which lie outside the three corners of CI,",
+        "on the netlists that the modulator's configuration simulates (the drawn integrator from its",
+        f"extraction, the other blocks on the schematic). The table was written by ``scripts/crossings.py``",
+        f"from a run of commit {commit} (``make crossings``). Generated file: rerun the script to change it.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
