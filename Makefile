@@ -11,15 +11,15 @@ setup:
 	@scripts/install
 
 # main job: the modulator on transistors at the typical corner
-modulator: setup
+modulator: setup extract
 	signoff sim $(CONFIG) modulator_dc --corner tt
 
 # one bench at one corner, while designing
-sim: setup
+sim: setup extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # whole DC-test count (64 cycles to settle, 1,024 counted) at one corner, outside CI
-dc-test-count: setup
+dc-test-count: setup extract
 	@case "$(CORNER)" in *,*) echo "dc-test-count: one corner only, not $(CORNER)" >&2; exit 1;; esac
 	signoff sim $(CONFIG) dc_test --corner $(CORNER) --samples 0 -j 1 --at cycles=1088 --out build/dc_test_count
 

@@ -77,7 +77,7 @@ Run the unit tests and then the whole sign-off (this is what CI runs):
 
     make check
 
-While designing, run one bench at one corner with `make sim BENCH=integrator CORNER=ss_cold`. The DC-gain bench takes about 13 to 19 CPU-minutes a run, and `make modulator` runs four of them (the typical corner and three mismatch samples).
+While designing, run one bench at one corner with `make sim BENCH=integrator CORNER=ss_cold`. The DC-gain bench takes about 6 CPU-minutes a run, and `make modulator` runs four of them (the typical corner and three mismatch samples). These targets first draw the integrator, extract it and merge its fingers (`make extract`), which every simulation of the integrator needs.
 
 The whole DC-test count (64 cycles to settle, 1,024 counted), which CI does not run, takes about 45 CPU-minutes at one corner:
 
