@@ -1,9 +1,10 @@
 Crossings
 =========
 
-Each block's bench was run on the schematic at the corners below, which lie outside the three
-corners of CI. The table was written by ``scripts/crossings.py`` from a run of commit 7ca8bb5
-(``make crossings``). Generated file: rerun the script to change it.
+Each block's bench was run at the corners below, which lie outside the three corners of CI,
+on the netlists that the modulator's configuration simulates (the drawn integrator from its
+extraction, the other blocks on the schematic). The table was written by ``scripts/crossings.py``
+from a run of commit c3648af (``make crossings``). Generated file: rerun the script to change it.
 
 .. list-table::
    :header-rows: 1
@@ -63,31 +64,181 @@ corners of CI. The table was written by ``scripts/crossings.py`` from a run of c
      - comparator_errors
      - met
      - 0
+   * - clockgen
+     - ss_hot_low
+     - clockgen_gap
+     - met
+     - 3.1923
+   * - clockgen
+     - ss_hot_low
+     - clockgen_estimation
+     - met
+     - 76.313
+   * - clockgen
+     - ss_hot_low
+     - clockgen_bottom_plate
+     - met
+     - 1.2547
+   * - clockgen
+     - ss_hot_low
+     - clockgen_edge
+     - met
+     - 0.787763
+   * - clockgen
+     - ss_hot_low
+     - clockgen_subphase_order
+     - met
+     - 3.5883
+   * - clockgen
+     - ss_hot_low
+     - clockgen_cls_off
+     - met
+     - 0.999996
+   * - clockgen
+     - ff_hot_low
+     - clockgen_gap
+     - met
+     - 3.3979
+   * - clockgen
+     - ff_hot_low
+     - clockgen_estimation
+     - missed
+     - 67.411
+   * - clockgen
+     - ff_hot_low
+     - clockgen_bottom_plate
+     - met
+     - 1.3067
+   * - clockgen
+     - ff_hot_low
+     - clockgen_edge
+     - met
+     - 0.639528
+   * - clockgen
+     - ff_hot_low
+     - clockgen_subphase_order
+     - met
+     - 2.6198
+   * - clockgen
+     - ff_hot_low
+     - clockgen_cls_off
+     - met
+     - 0.999993
+   * - clockgen
+     - ff_cold_high
+     - clockgen_gap
+     - met
+     - 3.8523
+   * - clockgen
+     - ff_cold_high
+     - clockgen_estimation
+     - met
+     - 92.3744
+   * - clockgen
+     - ff_cold_high
+     - clockgen_bottom_plate
+     - met
+     - 1.7299
+   * - clockgen
+     - ff_cold_high
+     - clockgen_edge
+     - met
+     - 0.516082
+   * - clockgen
+     - ff_cold_high
+     - clockgen_subphase_order
+     - met
+     - 1.8809
+   * - clockgen
+     - ff_cold_high
+     - clockgen_cls_off
+     - met
+     - 0.999996
+   * - clockgen
+     - ss_passives_low
+     - clockgen_gap
+     - met
+     - 3.1762
+   * - clockgen
+     - ss_passives_low
+     - clockgen_estimation
+     - met
+     - 72.9542
+   * - clockgen
+     - ss_passives_low
+     - clockgen_bottom_plate
+     - met
+     - 1.1734
+   * - clockgen
+     - ss_passives_low
+     - clockgen_edge
+     - met
+     - 0.872691
+   * - clockgen
+     - ss_passives_low
+     - clockgen_subphase_order
+     - met
+     - 3.7546
+   * - clockgen
+     - ss_passives_low
+     - clockgen_cls_off
+     - met
+     - 0.999996
+   * - clockgen
+     - ff_passives_high
+     - clockgen_gap
+     - met
+     - 4.7311
+   * - clockgen
+     - ff_passives_high
+     - clockgen_estimation
+     - met
+     - 95.8037
+   * - clockgen
+     - ff_passives_high
+     - clockgen_bottom_plate
+     - met
+     - 2.048
+   * - clockgen
+     - ff_passives_high
+     - clockgen_edge
+     - met
+     - 0.519911
+   * - clockgen
+     - ff_passives_high
+     - clockgen_subphase_order
+     - met
+     - 2.051
+   * - clockgen
+     - ff_passives_high
+     - clockgen_cls_off
+     - met
+     - 0.999992
    * - resonator
      - ss_hot_low
      - resonator_coefficient
      - met
-     - 0.00128847
+     - 0.00173619
    * - resonator
      - ff_hot_low
      - resonator_coefficient
      - met
-     - 0.0016242
+     - 0.00173716
    * - resonator
      - ff_cold_high
      - resonator_coefficient
      - met
-     - 0.00158645
+     - 0.00173964
    * - resonator
      - ss_passives_low
      - resonator_coefficient
      - met
-     - 0.00154199
+     - 0.00155664
    * - resonator
      - ff_passives_high
      - resonator_coefficient
      - met
-     - 0.00180601
+     - 0.00193514
    * - ota_loop
      - ss_hot_low
      - ota_phase_margin
@@ -112,12 +263,12 @@ corners of CI. The table was written by ``scripts/crossings.py`` from a run of c
      - ff_hot_low
      - ota_phase_margin
      - met
-     - 97.2524
+     - 97.2523
    * - ota_loop
      - ff_hot_low
      - ota_cm_phase_margin
      - met
-     - 109.846
+     - 110.062
    * - ota_loop
      - ff_hot_low
      - ota_startup
@@ -127,7 +278,7 @@ corners of CI. The table was written by ``scripts/crossings.py`` from a run of c
      - ff_hot_low
      - ota_hold_phase_margin
      - met
-     - 78.0166
+     - 78.0183
    * - ota_loop
      - ff_cold_high
      - ota_phase_margin
@@ -167,7 +318,7 @@ corners of CI. The table was written by ``scripts/crossings.py`` from a run of c
      - ss_passives_low
      - ota_hold_phase_margin
      - met
-     - 50.4567
+     - 50.4575
    * - ota_loop
      - ff_passives_high
      - ota_phase_margin
@@ -192,49 +343,49 @@ corners of CI. The table was written by ``scripts/crossings.py`` from a run of c
      - ss_hot_low
      - integrator_gain
      - met
-     - 74.8192
+     - 72.3541
    * - integrator
      - ss_hot_low
      - integrator_sample_error
      - met
-     - 0.076
+     - 0.078
    * - integrator
      - ff_hot_low
      - integrator_gain
      - met
-     - 73.7136
+     - 71.4075
    * - integrator
      - ff_hot_low
      - integrator_sample_error
      - met
-     - 0.139
+     - 0.0885
    * - integrator
      - ff_cold_high
      - integrator_gain
      - met
-     - 89.9448
+     - 87.417
    * - integrator
      - ff_cold_high
      - integrator_sample_error
      - met
-     - 0.075
+     - 0.027
    * - integrator
      - ss_passives_low
      - integrator_gain
      - met
-     - 82.5843
+     - 79.1896
    * - integrator
      - ss_passives_low
      - integrator_sample_error
      - met
-     - 0.039
+     - 0.05
    * - integrator
      - ff_passives_high
      - integrator_gain
      - met
-     - 83.2857
+     - 79.4132
    * - integrator
      - ff_passives_high
      - integrator_sample_error
      - met
-     - 0.1205
+     - 0.046

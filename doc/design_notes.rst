@@ -192,6 +192,9 @@ Resonator coefficient after the clock generator's rebuild
 CLS fault on the drawn integrator
    The planted CLS fault first patched the schematic alone. With both configurations simulating the extraction, such a patch reaches no simulation, and in the drawn integrator's configuration LVS would catch it before the integrator bench. The fault now drives the tracking switch's NMOS from the level-shift subphase in the schematic and in the layout script alike, so LVS matches, and its copy builds ``make extract`` again. The integrator bench read 47.8 dB at tt with it.
 
+Estimation subphase at the low-supply fast crossing
+   ``make crossings`` on commit c3648af met 74 of the 75 block rows at the five corners outside CI. The miss is ``clockgen_estimation`` at ff, 1.62 V and 85 C, where t_e is 67.4 ns against the row's 70 to 100 ns. t_e is a ramp capacitor discharged by a mirrored current down to the detector's threshold, which follows the supply, so it spans 67 to 96 ns over the eight corners, and a 4 % larger ramp capacitor would fit the window with under 0.5 ns to spare at either end. The integrator bench at that corner reads 71.4 dB with t_e at 67.4 ns, the same as at 96.8 ns, so the integrator is not harmed. A delay referred to a fixed threshold has not been designed, and the case is listed in ``signoff/pending``.
+
 Integrator layout
 -----------------
 
