@@ -5,7 +5,7 @@ jasclsdelta is a second-order, single-bit, fully differential switched-capacitor
 
 Each integrator splits both clock phases into an estimation subphase and a level-shift subphase (correlated level shifting). In the estimation subphase the OTA drives the output directly while a 2 pF CLS capacitor tracks it. In the level-shift subphase that capacitor sits in series with the OTA output, so the OTA finishes the settling with its output near mid-supply, where its gain is highest. This makes a 41 dB folded-cascode OTA behave as an integrator with a pole error near 70 dB.
 
-Every figure below is from a schematic simulation (no layout is drawn yet) of the run named beside it. Nothing here comes from the model, which is not built yet.
+Every figure below names the run that made it and says whether it comes from the drawn integrator's extraction or from the schematic. Nothing here comes from the model, which is not built yet.
 
 Pins
 ----
@@ -59,12 +59,12 @@ Blocks
    * - Comparator
      - StrongARM latch with buffered outputs into a NAND SR latch, whose output is sampled while p1 is high onto the node that drives the DAC selects and dout
    * - Clock generator
-     - Non-overlapping phases with bottom-plate copies, one current-starved delay for the estimation subphase of both phases, cls_off, DAC and DC-test decoding, and the comparator clock
+     - Non-overlapping phases, each started by a current-starved NAND of the clock and the other phase's bottom-plate copy, bottom-plate copies, two subphase ramps on one current source and one detector for the estimation subphase of both phases, cls_off, DAC and DC-test decoding from the held decision, and the comparator clock (99 transistors)
 
 Performance
 -----------
 
-The table gives the figures of the ``.ci/run`` of commit e4c5961 at the three sign-off corners, from schematic simulations unless marked extracted. tt is 1.8 V and 27 C, ss_cold the slow process at 1.62 V and -40 C with resistors and capacitors high, and ff_hot the fast process at 1.98 V and 85 C with resistors and capacitors low.
+The table gives the figures of the ``.ci/run`` of commit 9f6720a at the three sign-off corners. tt is 1.8 V and 27 C, ss_cold the slow process at 1.62 V and -40 C with resistors and capacitors high, and ff_hot the fast process at 1.98 V and 85 C with resistors and capacitors low. "Extracted" figures come from the drawn integrator's extraction, driven by ideal phases at the clock generator's widest gap and longest t_e and loaded by a second drawn integrator. "Modulator" figures simulate both integrators from the extraction and the other blocks on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -74,71 +74,67 @@ The table gives the figures of the ``.ci/run`` of commit e4c5961 at the three si
      - ss_cold
      - ff_hot
    * - Integrator effective gain, CLS on, extracted
-     - 81.3 dB
-     - 79.3 dB
-     - 80.4 dB
-   * - Integrator effective gain, CLS on, schematic
-     - 84.3 dB
-     - 82.2 dB
-     - 84.0 dB
+     - 81.2 dB
+     - 79.2 dB
+     - 79.7 dB
    * - Integrator gain, CLS off, extracted
      - 45.4 dB
-     - 44.6 dB
+     - 44.5 dB
      - 45.2 dB
    * - Change of the held output at the next stage's sampling instant, extracted
-     - 0.07 mV
+     - 0.04 mV
+     - 0.06 mV
      - 0.05 mV
-     - 0.14 mV
-   * - Largest OTA output excursion from vcm at the end of p1e, p1l, p2e, p2l (0.55 V state), schematic
-     - 554, 12, 550, 13 mV
-     - 565, 23, 560, 24 mV
-     - 551, 13, 551, 18 mV
-   * - Estimation subphase t_e, non-overlap gap
-     - 80.9 ns, 3.7 ns
-     - 96.8 ns, 3.8 ns
-     - 73.8 ns, 4.1 ns
-   * - OTA differential, common-mode and hold-phase margins
+   * - Largest OTA output excursion from vcm at the end of p1e, p1l, p2e, p2l (0.55 V state), extracted
+     - 547, 10, 547, 16 mV
+     - 553, 18, 544, 17 mV
+     - 559, 17, 566, 30 mV
+   * - Resonator coefficient g, extracted
+     - 1/576
+     - 1/517
+     - 1/644
+   * - Estimation subphase t_e, non-overlap gap, bottom-plate delay, schematic (worse phase)
+     - 83.2, 3.6, 1.5 ns
+     - 92.4, 3.8, 1.7 ns
+     - 74.4, 4.3, 1.4 ns
+   * - OTA differential, common-mode and hold-phase margins, schematic
      - 97, 108, 76 deg
      - 88, 95, 51 deg
      - 94, 99, 80 deg
-   * - OTA open-loop gain, unity-gain frequency in the integrating phase
+   * - OTA open-loop gain, unity-gain frequency in the integrating phase, schematic
      - 42.2 dB, 18.5 MHz
      - 41.9 dB, 31.7 MHz
      - 41.7 dB, 18.3 MHz
-   * - OTA start-up from zero
+   * - OTA start-up from zero, schematic
      - 2 cycles
      - 6 cycles
-     - 7 cycles
-   * - Resonator coefficient g
-     - 1/608
-     - 1/631
-     - 1/733
-   * - Comparator decision at 1 mV, kickback
+     - 6 cycles
+   * - Comparator decision at 1 mV, kickback, schematic
      - 0.71 ns, 2.6 mV
      - 1.26 ns, 1.9 mV
      - 0.53 ns, 3.5 mV
    * - Modulator DC gain error, nominal
-     - 0.185 %
+     - 0.06 %
      - 
      - 
    * - Modulator DC gain error, three mismatch samples
-     - 0.12, 0.00, 0.12 %
-     - 0.12, 0.19, 0.12 %
-     - 0.12, 0.06, 0.06 %
+     - 0.00, 0.12, 0.19 %
+     - 0.12, 0.06, 0.12 %
+     - 0.06, 0.12, 0.12 %
    * - Offset, three mismatch samples (untrimmed)
-     - -0.15, 0.31, 0.56 % FS
-     - -0.15, 0.23, 0.59 % FS
-     - -0.12, 0.26, 0.54 % FS
+     - -0.25, -0.37, 0.57 % FS
+     - -0.28, -0.45, 0.59 % FS
+     - -0.23, -0.28, 0.59 % FS
    * - DC-test sinc2 share of ones times 1,024 (768 ideal), summing-node common mode from vcm
-     - 767.68, 0.51 mV
-     - 767.53, 5.08 mV
-     - 767.68, 3.60 mV
-   * - Power (nominal at tt, sample 1 elsewhere)
-     - 0.579 mW
-     - 0.471 mW
-     - 0.727 mW
+     - 768.16, 4.55 mV
+     - 767.53, 0.21 mV
+     - 768.00, 10.91 mV
+   * - Power (nominal at tt, samples elsewhere)
+     - 0.585 mW
+     - 0.41 to 0.50 mW
+     - 0.67 to 0.79 mW
 
-The DC gain error is read through a sinc2 estimator whose step is 0.062 % here, so a figure of 0.00 % means an error below that step. The whole DC-test count over 1,024 cycles gave 768 ones at tt (``make dc-test-count CORNER=tt``).
+The DC gain error is read through a sinc2 estimator whose step is 0.062 % here, so a figure of 0.00 % means an error below that step. The whole DC-test count over 1,024 cycles gave 768 ones at tt on an earlier circuit (commit f2bfccc, ``make dc-test-count CORNER=tt``). The integrator bench's phases are timed at the longest t_e, which read 3 to 5 dB less gain than the shortest at tt. At the crossing of ff, 1.62 V and 85 C the estimation subphase is 67.4 ns, under the clock generator's own window of 70 to 100 ns, and the integrator there reads 71.4 dB (``doc/crossings.rst``).
 
 Layout
 ------

@@ -134,6 +134,8 @@ Attempts on the CI time budget
 
    With the last settings the DC-test bench took 157 and 167 s at ss_cold and ff_hot, the integrator bench 56 to 59 s on the extraction, the resonator bench 40 s and the stability bench 96 s at ss_cold. Device bypass (``bypass=1``) cut the cost of an iteration by about 30 % but moved the first integrator by 0.8 to 1.9 mV from the tight run, with no order in trtol, so it was not taken. Looser current and voltage tolerances (abstol=1e-10, vntol=1e-5) and a larger Newton limit (itl4=30) saved nothing.
 
+   The ``.ci/run`` of commit 9f6720a on a clean clone, with all of these, took 335 to 375 CPU-seconds a ``modulator_dc`` run, 85.8 CPU-minutes over its 34 bench runs and 16 minutes wall on 8 cores, inside the budget.
+
 DC test in CI and the whole count
    The ``dc_test`` bench runs 200 cycles after the supply ramp with the DC test input selected, and its post script prints ``count``, the sinc2-weighted share of ones over the 160 cycles after 40 settling cycles times 1,024. The whole count over 1,024 cycles after 64 settling cycles, as the test counter makes it, is the same bench with ``cycles=1088``. Run it with ``make dc-test-count CORNER=tt``, which prints ``counted_ones`` as well, at one corner only.
 
