@@ -96,7 +96,7 @@ The third review was made on the first cut on transistors and on the plan for th
    * - 11
      - The CI run is too slow, and the 1,088-cycle DC-test transient alone took 26 CPU-minutes.
      - Major
-     - The DC test in CI is a 200-cycle run at every corner with a sinc2 count, and the whole count is a make target. ngspice's analysis time turned out to be wall time, so every bench now prints its process's CPU time. The clock generator was rebuilt on 99 transistors, the drawn integrator's fingers are merged for simulation, and the modulator runs take trtol=20 and a 3 ns step: 312 to 345 CPU-seconds a run.
+     - The DC test in CI is a 200-cycle run at every corner with a sinc2 count, and the whole count is a make target. ngspice's analysis time turned out to be wall time, so every bench now prints its process's CPU time. The clock generator was rebuilt on 99 transistors, the drawn integrator's fingers are merged for simulation, and the modulator runs take trtol=20 and a 3 ns step: 335 to 375 CPU-seconds a run in the CI of 9f6720a, 85.8 CPU-minutes in all.
      - ``.ci/run`` prints ``cpu_seconds`` of every bench run and their total against 125 CPU-minutes and 8 a run, and fails when over it.
    * - 10
      - The integrator bench printed a sample error of 31 mV at tt and 155 mV at ff_hot between the end of phase 2 and the output that the next stage holds.
@@ -116,7 +116,7 @@ The third review was made on the first cut on transistors and on the plan for th
    * - 14
      - The budget did not close with the levers named.
      - Critical
-     - The integrator bench runs 41 cycles (56 to 59 CPU-seconds extracted), the DC test 200 cycles (157 to 167 s). The modulator runs took 815 to 968 s of wall time under a shared core. The CPU accounting, the rebuilt clock generator, the merged fingers and the solver settings of finding 11 bring them to 312 to 345 CPU-seconds.
+     - The integrator bench runs 41 cycles (56 to 59 CPU-seconds extracted), the DC test 200 cycles (157 to 167 s). The modulator runs took 815 to 968 s of wall time under a shared core. The CPU accounting, the rebuilt clock generator, the merged fingers and the solver settings of finding 11 bring them to 335 to 375 CPU-seconds (CI of 9f6720a).
      - ``.ci/run`` totals against the budget.
    * - 15
      - The model bench and its fault cost more than the budget first allowed.
