@@ -80,7 +80,8 @@ xdut_c inc_p inc_n vcm vcm yc_p yc_n vrefp vrefn vcm ibd p1 p1b p1d p1db p2 p2b 
 xnext_a ya_p ya_n vcm_next vcm_next za_p za_n vrefp_next vrefn_next vcm_next ibla p1 p1b p1d p1db p2 p2b p2d p2db trk trkb ser serb dp dpb dn dnb p1d p1db 0 vdd vdd 0 integrator
 xnext_b yb_p yb_n vcm_next vcm_next zb_p zb_n vrefp_next vrefn_next vcm_next iblb p1 p1b p1d p1db p2 p2b p2d p2db trk trkb ser serb dp dpb dn dnb p1d p1db 0 vdd vdd 0 integrator
 
-* CLS off: the next stage's sampling capacitors alone, to save CPU time
+* CLS off: the next stage's 1 pF a side as a plain capacitor on the output through both
+* phases, to save CPU time, which loads the integrating phase too
 cnext_cp yc_p vcm 1p
 cnext_cn yc_n vcm 1p
 

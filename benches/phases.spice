@@ -1,16 +1,16 @@
 * Ideal phase sources
 
 * Time every corner alike, at the edges that leave the integrators the least room.
-* The gap is the clock generator's widest (4.12 ns at ff_hot), which takes the most from
-* both phases, and the bottom-plate delay its longest (1.8 ns), which leaves the least
-* margin before the other phase rises. t_e is its longest (96.8 ns at ss_cold), because
-* that shortens the level-shift subphase. At tt it read 3.2 dB (schematic) and 5.5 dB
-* (extracted) less integrator gain than the shortest t_e (73.8 ns at ff_hot).
-.param gap=4.12n bottom=1.8n te=96.8n edge=0.2n
+* The gap is the clock generator's widest at the sign-off corners (4.34 ns at ff_hot), which
+* takes the most from both phases, and the bottom-plate delay its longest (1.71 ns at
+* ss_cold), which leaves the least margin before the other phase rises. t_e is its longest
+* (94.8 ns at ss_cold), because that shortens the level-shift subphase. At tt, t_e of 96.8 ns
+* read 3.2 dB (schematic) and 5.5 dB (extracted) less integrator gain than 73.8 ns.
+.param gap=4.34n bottom=1.71n te=94.8n edge=0.2n
 
-* Phase 2 falls 1 ns after the cycle starts, as behind the clock generator's input stage.
-* ser opens and trk closes a little later, with 0.2 ns between their edges.
-.param phase_start={(ramp+0.25)*period} phase_fall=1n ser_fall=1.3n trk_rise=1.7n
+* Offsets from the clock edge of the clock generator at tt: the phase falls after 0.75 ns,
+* ser after 2.62 ns and trk rises after 3.28 ns.
+.param phase_start={(ramp+0.25)*period} phase_fall=0.75n ser_fall=2.62n trk_rise=3.28n
 .param t1={phase_start+phase_fall} t2={phase_start+period/2+phase_fall}
 
 * Phase 2 holds still through the supply ramp, and the pattern repeats from phase_start.

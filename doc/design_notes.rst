@@ -186,7 +186,7 @@ Stability bench on the circuit's cells
    The stability bench first carried four copies of the network through its start-up transient, one for each injection of the two loop breaks, and took 277 CPU-seconds at tt. It now places one copy of the circuit's own sampling branch and CLS feedback cells and selects each injection with ``alter``, which gives the same margins in 157 s. KLU failed the operating point of the AC runs in the level-shift subphase, so the bench turns KLU on only before the transient.
 
 Integrator benches on the drawn cell alone
-   The sign-off judges a row of the integrator on its extraction only when every cell of the bench is drawn, and the integrator and resonator benches were driven by the clock generator's schematic and loaded by the next stage's sampling branches. They now take their phases from ideal sources with 0.2 ns edges (``benches/phases.spice``), timed at the clock generator's widest gap (4.12 ns), longest bottom-plate delay (1.8 ns) and longest t_e (96.8 ns), and each integrator under test is loaded by a whole second integrator wired as in the modulator. The longest t_e is the worse end, by 3.2 dB on the schematic and 5.5 dB extracted at tt against the shortest. The loads run with no loop around them and saturate within a few cycles. Through shared vcm and reference sources their currents followed the sign of the held state and read as leakage (78.4 dB against 81.2 dB extracted at tt), so the loads have sources of their own. A 500 ohm driver resistance in each phase slowed the supply ramp at tt and ff_hot by ten times or more, and a 1 ohm one as well, so the phases have none.
+   The sign-off judges a row of the integrator on its extraction only when every cell of the bench is drawn, and the integrator and resonator benches were driven by the clock generator's schematic and loaded by the next stage's sampling branches. They now take their phases from ideal sources with 0.2 ns edges (``benches/phases.spice``), timed at the rebuilt clock generator's widest gap (4.34 ns), longest bottom-plate delay (1.71 ns) and longest t_e (94.8 ns) at the sign-off corners, with its edge offsets at tt, and each integrator under test is loaded by a whole second integrator wired as in the modulator. The long end of t_e is the worse one: at tt, 96.8 ns read 3.2 dB (schematic) and 5.5 dB (extracted) less gain than 73.8 ns. The first cut of this bench took its timing from the clock generator before the rebuild (gap 4.12 ns, t_e 96.8 ns, trk 0.7 ns after the phase edge), and the rebuilt timing moved the extracted gain by less than 0.1 dB (81.16 against 81.17 dB at tt, 79.61 against 79.70 dB at ff_hot). The loads run with no loop around them and saturate within a few cycles. Through shared vcm and reference sources their currents followed the sign of the held state and read as leakage (78.4 dB against 81.2 dB extracted at tt), so the loads have sources of their own. A 500 ohm driver resistance in each phase slowed the supply ramp at tt and ff_hot by ten times or more, and a 1 ohm one as well, so the phases have none.
 
 Resonator coefficient after the clock generator's rebuild
    With the rebuilt clock generator the resonator bench read g = 1/550 at ss_cold on the schematic, against 1/631 with the old one, and the ideal phases give the same (1/560). Neither the edge rate (0.5 ns) nor the gap (3.85 ns) of the ideal phases moved it. A likely cause is the channel charge of the minimum Cg switches, which follows the resonator input and depends on the edges at the fall of p1d, but this has not been measured. On the extraction g is 1/576, 1/517 and 1/642 at tt, ss_cold and ff_hot, inside the window of 1/1300 to 1/500 but within 4 % of its upper end at ss_cold.
@@ -238,4 +238,4 @@ DC gain over mismatch at ff_hot
    Two of the three ff_hot mismatch samples of the first cut missed the 1 % limit (1.05 and 2.53 %), and at ss_cold every sample failed its measurement because bits changed at the sample point inside phase 2. Both came from the solver jumps of the SR latch described above, which the DAC followed. With the decision held on a sampled node and the solver settings above, the CI run of commit e4c5961 gave 0.00 to 0.19 % in all nine samples, with no unstable cycle.
 
 SR latch jumps that remain
-   The post script of ``modulator_dc`` prints ``latch_jumps``, the changes of the SR latch while the comparator's clock is low. In the same CI run four of the ten runs showed 2 to 13 of them (13 in ff_hot sample 2). Reading their times from the tables, all but one came in the first nanosecond after the rising clock edge, with the comparator clock still at 0 V, and one in the middle of phase 2. Both set inputs are high then. The first of the 13 in ff_hot sample 2 (cycle 2, 4.0041 us) was rerun from the start of that run's deck to 6 ns past the edge, once with the bench's settings and once with reltol=1e-5 and a 0.05 ns step limit (203 s), saving the comparator's outputs, set inputs, latch nodes, the phases and the hold node. With the bench's settings q fell from 1.98 V to 0.27 V in one 0.24 ns step as the clock rose, 0.6 ns before the comparator's clock, with both set inputs at 1.98 V. With the tight settings q held through the clock edge, and the comparator's evaluation then cleared it at 4.0050 us, the same decision that the bench's run reached. The jumps at the clock edge are therefore solver jumps on the bistable latch, and they reach nothing, because the comparator's decision overwrites the latch before p1 rises and the hold gate turns on. The one change in the middle of phase 2 has not been rerun. The subphase latches of the clock generator are bistable too and are not counted by any figure, so a run that shows unexpected CLS timing must be checked against a tighter rerun of its window.
+   The post script of ``modulator_dc`` prints ``latch_jumps``, the changes of the SR latch while the comparator's clock is low. In the same CI run four of the ten runs showed 2 to 13 of them (13 in ff_hot sample 2). Reading their times from the tables, all but one came in the first nanosecond after the rising clock edge, with the comparator clock still at 0 V, and one in the middle of phase 2. Both set inputs are high then. The first of the 13 in ff_hot sample 2 (cycle 2, 4.0041 us) was rerun from the start of that run's deck to 6 ns past the edge, once with the bench's settings and once with reltol=1e-5 and a 0.05 ns step limit (203 s), saving the comparator's outputs, set inputs, latch nodes, the phases and the hold node. With the bench's settings q fell from 1.98 V to 0.27 V in one 0.24 ns step as the clock rose, 0.6 ns before the comparator's clock, with both set inputs at 1.98 V. With the tight settings q held through the clock edge, and the comparator's evaluation then cleared it at 4.0050 us, the same decision that the bench's run reached. The jumps at the clock edge are therefore solver jumps on the bistable latch, and they reach nothing, because the comparator's decision overwrites the latch before p1 rises and the hold gate turns on. The one change in the middle of phase 2 has not been rerun. In the CI run of commit 9f6720a (trtol=20, 3 ns steps, rebuilt clock generator) seven of the ten runs showed 2 to 54 such changes, most at 0.68 to 0.72 of a cycle, where the ramp detector ends phase 2's estimation subphase, and a few at the clock edge. The first one of ff_hot sample 1 (cycle 8.683) was rerun from the start of that run's deck to cycle 8.75, with the bench's settings and with reltol=1e-5 and a 0.05 ns step limit (about 6 CPU-minutes), saving the latch, its set inputs, the comparator clock, the hold node, trk, ser, the detector and both ramps. The tight run has no such change, the held bits at the end of every p1 are the same in both runs, and the first integrator's state at the end of every cycle agrees within 0.2 mV. The tight run also showed that the bench's settings place the end of the estimation subphase up to 4.5 ns early (68.8 to 71.7 ns against 73.3 ns in phase 1, 265.0 to 268.2 ns against 268.8 ns into the cycle in phase 2), because the slow ramps cross the detector's threshold within a few long steps. trtol=7 with 2 ns steps, the earlier setting, places it up to 1.4 ns early at 1.8 times the CPU time. A t_e 6 % short gives the OTA more of the level-shift subphase, and the held bits and integrator states above show that no figure moved with it. The subphase latches of the clock generator are bistable too and are not counted by any figure, so a run that shows unexpected CLS timing must be checked against a tighter rerun of its window.
