@@ -195,7 +195,7 @@ CLS fault on the drawn integrator
    The planted CLS fault first patched the schematic alone. With both configurations simulating the extraction, such a patch reaches no simulation, and in the drawn integrator's configuration LVS would catch it before the integrator bench. The fault now drives the tracking switch's NMOS from the level-shift subphase in the schematic and in the layout script alike, so LVS matches, and its copy builds ``make extract`` again. The integrator bench read 47.8 dB at tt with it.
 
 Estimation subphase at the low-supply fast crossing
-   ``make crossings`` on commit c3648af met 74 of the 75 block rows at the five corners outside CI. The miss is ``clockgen_estimation`` at ff, 1.62 V and 85 C, where t_e is 67.4 ns against the row's 70 to 100 ns. t_e is a ramp capacitor discharged by a mirrored current down to the detector's threshold, which follows the supply, so it spans 67 to 96 ns over the eight corners, and a 4 % larger ramp capacitor would fit the window with under 0.5 ns to spare at either end. The integrator bench at that corner reads 71.4 dB with t_e at 67.4 ns, the same as at 96.8 ns, so the integrator is not harmed. A delay referred to a fixed threshold has not been designed, and the case is listed in ``signoff/pending``.
+   ``make crossings`` on commit c3648af met 74 of the 75 block rows at the five corners outside CI. The miss is ``clockgen_estimation`` at ff, 1.62 V and 85 C, where t_e is 67.4 ns against the row's 70 to 100 ns. t_e is a ramp capacitor discharged by a mirrored current down to the detector's threshold, which follows the supply, so it spans 67 to 96 ns over the eight corners, so the ratio of its longest to its shortest (1.43) equals the window's. One attempt was run: both ramp capacitors 4 % larger (``signoff sim ... clockgen`` at the three sign-off corners and ``signoff sim scripts/crossings.toml clockgen`` at the five crossings, on a copy of commit 9f6720a). t_e then spanned 69.7 ns (ff, 1.62 V, 85 C, still under 70 ns) to 99.5 ns (ff, 1.98 V, 85 C, passives high), so no capacitor value fits both ends, and the change was not kept. The integrator bench at that corner reads 71.4 dB with t_e at 67.4 ns, the same as at 96.8 ns, so the integrator is not harmed. A delay whose threshold or current follows the supply, which would narrow the spread, has not been designed, no other attempt has been made, and the case is listed in ``signoff/pending``.
 
 Integrator layout
 -----------------
@@ -238,4 +238,4 @@ DC gain over mismatch at ff_hot
    Two of the three ff_hot mismatch samples of the first cut missed the 1 % limit (1.05 and 2.53 %), and at ss_cold every sample failed its measurement because bits changed at the sample point inside phase 2. Both came from the solver jumps of the SR latch described above, which the DAC followed. With the decision held on a sampled node and the solver settings above, the CI run of commit e4c5961 gave 0.00 to 0.19 % in all nine samples, with no unstable cycle.
 
 SR latch jumps that remain
-   The post script of ``modulator_dc`` prints ``latch_jumps``, the changes of the SR latch while the comparator's clock is low. In the same CI run four of the ten runs showed 2 to 13 of them (13 in ff_hot sample 2). Reading their times from the tables, all but one came in the first nanosecond after the rising clock edge, with the comparator clock still at 0 V, and one in the middle of phase 2. Both set inputs are high then. The first of the 13 in ff_hot sample 2 (cycle 2, 4.0041 us) was rerun from the start of that run's deck to 6 ns past the edge, once with the bench's settings and once with reltol=1e-5 and a 0.05 ns step limit (203 s), saving the comparator's outputs, set inputs, latch nodes, the phases and the hold node. With the bench's settings q fell from 1.98 V to 0.27 V in one 0.24 ns step as the clock rose, 0.6 ns before the comparator's clock, with both set inputs at 1.98 V. With the tight settings q held through the clock edge, and the comparator's evaluation then cleared it at 4.0050 us, the same decision that the bench's run reached. The jumps at the clock edge are therefore solver jumps on the bistable latch, and they reach nothing, because the comparator's decision overwrites the latch before p1 rises and the hold gate turns on. The one change in the middle of phase 2 has not been rerun. In the CI run of commit 9f6720a (trtol=20, 3 ns steps, rebuilt clock generator) seven of the ten runs showed 2 to 54 such changes, most at 0.68 to 0.72 of a cycle, where the ramp detector ends phase 2's estimation subphase, and a few at the clock edge. The first one of ff_hot sample 1 (cycle 8.683) was rerun from the start of that run's deck to cycle 8.75, with the bench's settings and with reltol=1e-5 and a 0.05 ns step limit (about 6 CPU-minutes), saving the latch, its set inputs, the comparator clock, the hold node, trk, ser, the detector and both ramps. The tight run has no such change, the held bits at the end of every p1 are the same in both runs, and the first integrator's state at the end of every cycle agrees within 0.2 mV. The tight run also showed that the bench's settings place the end of the estimation subphase up to 4.5 ns early (68.8 to 71.7 ns against 73.3 ns in phase 1, 265.0 to 268.2 ns against 268.8 ns into the cycle in phase 2), because the slow ramps cross the detector's threshold within a few long steps. trtol=7 with 2 ns steps, the earlier setting, places it up to 1.4 ns early at 1.8 times the CPU time. A t_e 6 % short gives the OTA more of the level-shift subphase, and the held bits and integrator states above show that no figure moved with it. The subphase latches of the clock generator are bistable too and are not counted by any figure, so a run that shows unexpected CLS timing must be checked against a tighter rerun of its window.
+   The post script of ``modulator_dc`` prints ``latch_jumps``, the changes of the SR latch while the comparator's clock is low. In the same CI run four of the ten runs showed 2 to 13 of them (13 in ff_hot sample 2). Reading their times from the tables, all but one came in the first nanosecond after the rising clock edge, with the comparator clock still at 0 V, and one in the middle of phase 2. Both set inputs are high then. The first of the 13 in ff_hot sample 2 (cycle 2, 4.0041 us) was rerun from the start of that run's deck to 6 ns past the edge, once with the bench's settings and once with reltol=1e-5 and a 0.05 ns step limit (203 s), saving the comparator's outputs, set inputs, latch nodes, the phases and the hold node. With the bench's settings q fell from 1.98 V to 0.27 V in one 0.24 ns step as the clock rose, 0.6 ns before the comparator's clock, with both set inputs at 1.98 V. With the tight settings q held through the clock edge, and the comparator's evaluation then cleared it at 4.0050 us, the same decision that the bench's run reached. The jumps at the clock edge are therefore solver jumps on the bistable latch, and they reach nothing, because the comparator's decision overwrites the latch before p1 rises and the hold gate turns on. The one change in the middle of phase 2 has not been rerun. In the CI run of commit 9f6720a (trtol=20, 3 ns steps, rebuilt clock generator) seven of the ten runs showed 2 to 54 such changes, most at 0.68 to 0.72 of a cycle, where the ramp detector ends phase 2's estimation subphase, and a few at the clock edge. The first one of ff_hot sample 1 (cycle 8.683) was rerun from the start of that run's deck to cycle 8.75, with the bench's settings and with reltol=1e-5 and a 0.05 ns step limit (about 6 CPU-minutes), saving the latch, its set inputs, the comparator clock, the hold node, trk, ser, the detector and both ramps. The tight run has no such change, the held bits at the end of every p1 are the same in both runs, and the first integrator's state at the end of every cycle agrees within 0.2 mV. The tight run also showed that the bench's settings place the end of the estimation subphase up to 4.5 ns early (68.8 to 71.7 ns against 73.3 ns in phase 1, 265.0 to 268.2 ns against 268.8 ns into the cycle in phase 2), because the slow ramps cross the detector's threshold within a few long steps. trtol=7 with 2 ns steps, the earlier setting, places it up to 1.4 ns early, at about 1.6 times the Newton iterations of the bench's settings. A t_e 6 % short gives the OTA more of the level-shift subphase, and the held bits and integrator states above show that no figure moved with it. The subphase latches of the clock generator are bistable too and are not counted by any figure, so a run that shows unexpected CLS timing must be checked against a tighter rerun of its window.
