@@ -17,12 +17,14 @@ vdct dct_s 0 0
 * Gear with a step limit. Trapezoidal steps of up to 15 ns in the quiet part of phase 2 jumped
 * the comparator's SR latch and the subphase latches when the slow ramp detector switched, and a damped
 * trapezoidal rule (xmu=0.45) bleeds charge from the integrators in proportion to the step.
-* trtol=20 and a 3 ns limit let the steps at the phase edges and in the quiet parts grow, for 38 %
-* fewer Newton iterations than the default trtol and 2 ns. Over 40 cycles at tt the first
-* integrator's held state then stayed within 0.56 mV (0.07 % of full scale) of a run at
-* reltol=1e-4 and 0.5 ns, against 0.15 mV with the default trtol and 2 ns.
+* trtol=25 and a 3 ns limit let the steps at the phase edges and in the quiet parts grow, for
+* about 43 % fewer Newton iterations than the default trtol and 2 ns. Over 40 cycles at tt the
+* first integrator's held state then stayed within 0.51 mV (0.06 % of full scale) of a run at
+* reltol=1e-4 and 0.5 ns, against 0.57 mV at trtol=20 in the same window.
+* The slow subphase ramps cross their detector within a few long steps, so the end of the
+* estimation subphase lands up to a few ns early (design notes).
 .param max_step=3n
-.option klu method=gear trtol=20
+.option klu method=gear trtol=25
 .tran {period/8} {tstop} 0 {max_step}
 .control
 set wr_singlescale
