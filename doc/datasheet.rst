@@ -64,7 +64,7 @@ Blocks
 Performance
 -----------
 
-The table gives the figures of the ``.ci/run`` of commit 9f6720a at the three sign-off corners. tt is 1.8 V and 27 C, ss_cold the slow process at 1.62 V and -40 C with resistors and capacitors high, and ff_hot the fast process at 1.98 V and 85 C with resistors and capacitors low. "Extracted" figures come from the drawn integrator's extraction, driven by ideal phases at the clock generator's widest gap and longest t_e and loaded by a second drawn integrator. "Modulator" figures simulate both integrators from the extraction and the other blocks on the schematic.
+The table gives the figures of the ``.ci/run`` of commit 338cec0 at the three sign-off corners. tt is 1.8 V and 27 C, ss_cold the slow process at 1.62 V and -40 C with resistors and capacitors high, and ff_hot the fast process at 1.98 V and 85 C with resistors and capacitors low. "Extracted" figures come from the drawn integrator's extraction, driven by ideal phases at the clock generator's widest gap, longest bottom-plate delay and longest t_e, and loaded by a second drawn integrator. "Modulator" figures simulate both integrators from the extraction and the other blocks on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -75,8 +75,8 @@ The table gives the figures of the ``.ci/run`` of commit 9f6720a at the three si
      - ff_hot
    * - Integrator effective gain, CLS on, extracted
      - 81.2 dB
-     - 79.2 dB
-     - 79.7 dB
+     - 79.1 dB
+     - 79.6 dB
    * - Integrator gain, CLS off, extracted
      - 45.4 dB
      - 44.5 dB
@@ -92,11 +92,11 @@ The table gives the figures of the ``.ci/run`` of commit 9f6720a at the three si
    * - Resonator coefficient g, extracted
      - 1/576
      - 1/517
-     - 1/644
-   * - Estimation subphase t_e, non-overlap gap, bottom-plate delay, schematic (worse phase)
-     - 83.2, 3.6, 1.5 ns
-     - 92.4, 3.8, 1.7 ns
-     - 74.4, 4.3, 1.4 ns
+     - 1/642
+   * - Estimation subphase t_e (both phases), shorter non-overlap gap and bottom-plate delay, schematic
+     - 83.2 and 84.9, 3.4, 1.5 ns
+     - 92.4 and 94.8, 3.7, 1.7 ns
+     - 73.4 and 74.4, 3.8, 1.4 ns
    * - OTA differential, common-mode and hold-phase margins, schematic
      - 97, 108, 76 deg
      - 88, 95, 51 deg
@@ -114,27 +114,27 @@ The table gives the figures of the ``.ci/run`` of commit 9f6720a at the three si
      - 1.26 ns, 1.9 mV
      - 0.53 ns, 3.5 mV
    * - Modulator DC gain error, nominal
-     - 0.06 %
+     - 0.00 %
      - 
      - 
    * - Modulator DC gain error, three mismatch samples
-     - 0.00, 0.12, 0.19 %
-     - 0.12, 0.06, 0.12 %
-     - 0.06, 0.12, 0.12 %
+     - 0.06, 0.06, 0.06 %
+     - 0.00, 0.06, 0.12 %
+     - 0.37, 0.06, 0.19 %
    * - Offset, three mismatch samples (untrimmed)
-     - -0.25, -0.37, 0.57 % FS
-     - -0.28, -0.45, 0.59 % FS
-     - -0.23, -0.28, 0.59 % FS
+     - -0.23, -0.39, 0.60 % FS
+     - -0.31, -0.42, 0.59 % FS
+     - -0.19, -0.32, 0.57 % FS
    * - DC-test sinc2 share of ones times 1,024 (768 ideal), summing-node common mode from vcm
-     - 768.16, 4.55 mV
-     - 767.53, 0.21 mV
-     - 768.00, 10.91 mV
+     - 767.53, 4.62 mV
+     - 767.84, 0.05 mV
+     - 768.00, 11.27 mV
    * - Power (nominal at tt, samples elsewhere)
-     - 0.585 mW
+     - 0.584 mW
      - 0.41 to 0.50 mW
-     - 0.67 to 0.79 mW
+     - 0.68 to 0.78 mW
 
-The DC gain error is read through a sinc2 estimator whose step is 0.062 % here, so a figure of 0.00 % means an error below that step. The whole DC-test count over 1,024 cycles gave 768 ones at tt on an earlier circuit (commit f2bfccc, ``make dc-test-count CORNER=tt``). The integrator bench's phases are timed at the longest t_e, which read 3 to 5 dB less gain than the shortest at tt. At the crossing of ff, 1.62 V and 85 C the estimation subphase is 67.4 ns, under the clock generator's own window of 70 to 100 ns, and the integrator there reads 71.4 dB (``doc/crossings.rst``).
+The DC gain error is read through a sinc2 estimator whose step is 0.062 % here, so a figure of 0.00 % means an error below that step, and one run's figure moves by a few steps with the solver settings. The whole DC-test count over 1,024 cycles gave 768 ones at tt on an earlier circuit (commit f2bfccc, ``make dc-test-count CORNER=tt``). The integrator bench's phases are timed at the longest t_e, which read 3 to 5 dB less gain than the shortest at tt. At the crossing of ff, 1.62 V and 85 C the estimation subphase is 67.4 ns, under the clock generator's own window of 70 to 100 ns, and the integrator there reads 71.4 dB (``doc/crossings.rst``).
 
 Layout
 ------

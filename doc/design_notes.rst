@@ -91,7 +91,7 @@ Held states set 0.4 V off
 Transient CPU time
    The first 400-cycle modulator transient took about 13 CPU-minutes at tt, against a plan of 3. About 460 MOSFETs cost 1.2 ms an iteration at about 7 iterations a time point. Repeated unit devices in the OTA and the bias mirrors were merged into single devices of the same total size, which keeps the mismatch statistics, and cut the time by about a quarter.
 
-   ngspice's "Total analysis time" is wall time, not CPU time. The comparator bench pinned to one core took 9.2 s of analysis time alone and 19.4 s beside a busy loop on the same core, with 9.7 s of user CPU time in both. CI runs the two configurations side by side, each on every core, so the figures that CI printed before (800 to 1,150 s for a ``modulator_dc`` run) were up to about 1.6 times the CPU time: the same tt deck took 625 s alone. Every bench now prints ``cpu_seconds``, its ngspice process's user and system time from ``/proc`` (``scripts/bench_cpu.py``), and ``.ci/run`` sums those. ``make check`` gives the drawn integrator's configuration 2 cores and the modulator's the rest, so that the runs do not share a core.
+   ngspice's "Total analysis time" is wall time, not CPU time. The comparator bench pinned to one core took 9.2 s of analysis time alone and 19.4 s beside a busy loop on the same core, with 9.7 s of user CPU time in both. CI runs the two configurations side by side, each on every core, so the figures that CI printed before (800 to 1,150 s for a ``modulator_dc`` run) were up to about 1.6 times the CPU time: the same tt deck took 625 s alone. Every bench now prints ``cpu_seconds``, its ngspice process's user and system time from ``/proc`` (``scripts/bench_cpu.py``), and ``.ci/run`` sums those. ``make check`` gives the drawn integrator's configuration 2 cores and the modulator's the rest but one, so that the runs do not share a core. A 48-cycle modulator window took 43.8 CPU-seconds alone, 44 to 51 s with four copies at once and 48 to 58 s with six runs on the machine, so the CPU time of a run depends on how busy the other cores are.
 
 Attempts on the CI time budget
    The budget allows 480 CPU-seconds for one bench run and 125 CPU-minutes in all, and the ten ``modulator_dc`` runs of 408 cycles are most of it. In a 48-cycle window at tt the time points fall in about equal parts at the phase edges, where the clock generator's gates switch one after another, and in the quiet parts, where the step limit sets the step, and the devices' evaluation takes three quarters of the time. Each change below was checked in that window against a run at reltol=1e-4 with a 0.5 ns step limit, on the first integrator's state at the end of every cycle.
@@ -134,7 +134,7 @@ Attempts on the CI time budget
 
    With the last settings the DC-test bench took 157 and 167 s at ss_cold and ff_hot, the integrator bench 56 to 59 s on the extraction, the resonator bench 40 s and the stability bench 96 s at ss_cold. Device bypass (``bypass=1``) cut the cost of an iteration by about 30 % but moved the first integrator by 0.8 to 1.9 mV from the tight run, with no order in trtol, so it was not taken. Looser current and voltage tolerances (abstol=1e-10, vntol=1e-5) and a larger Newton limit (itl4=30) saved nothing.
 
-   The ``.ci/run`` of commit 9f6720a on a clean clone, with all of these, took 335 to 375 CPU-seconds a ``modulator_dc`` run, 85.8 CPU-minutes over its 34 bench runs and 16 minutes wall on 8 cores, inside the budget.
+   The ``.ci/run`` of commit 9f6720a on a clean clone, with all of these, took 335 to 375 CPU-seconds a ``modulator_dc`` run, 85.8 CPU-minutes over its 34 bench runs and 16 minutes wall on 8 cores, inside the budget. The ``.ci/run`` of commit b0c0012, whose modulator benches and circuits were the same, took 396 to 487 s a run and 104.1 CPU-minutes, and one run (tt sample 3) went over 480 s, so CI failed. Two changes followed in commit 338cec0. trtol=25 took 8 % fewer Newton iterations than trtol=20 in the 48-cycle window on the extracted integrators (45,901 against 49,664), with the first integrator within 0.51 mV of the tight run against 0.57 mV. Its bitstream parted from the tight run's at cycle 17, where the second integrator's output was near zero at the decision. And one core is left free during CI. The ``.ci/run`` of commit 338cec0 then took 337 to 399 CPU-seconds a ``modulator_dc`` run, 91.2 CPU-minutes over its 34 bench runs and 19 minutes wall on 8 cores, inside the budget.
 
 DC test in CI and the whole count
    The ``dc_test`` bench runs 200 cycles after the supply ramp with the DC test input selected, and its post script prints ``count``, the sinc2-weighted share of ones over the 160 cycles after 40 settling cycles times 1,024. The whole count over 1,024 cycles after 64 settling cycles, as the test counter makes it, is the same bench with ``cycles=1088``. Run it with ``make dc-test-count CORNER=tt``, which prints ``counted_ones`` as well, at one corner only.
@@ -238,4 +238,4 @@ DC gain over mismatch at ff_hot
    Two of the three ff_hot mismatch samples of the first cut missed the 1 % limit (1.05 and 2.53 %), and at ss_cold every sample failed its measurement because bits changed at the sample point inside phase 2. Both came from the solver jumps of the SR latch described above, which the DAC followed. With the decision held on a sampled node and the solver settings above, the CI run of commit e4c5961 gave 0.00 to 0.19 % in all nine samples, with no unstable cycle.
 
 SR latch jumps that remain
-   The post script of ``modulator_dc`` prints ``latch_jumps``, the changes of the SR latch while the comparator's clock is low. In the same CI run four of the ten runs showed 2 to 13 of them (13 in ff_hot sample 2). Reading their times from the tables, all but one came in the first nanosecond after the rising clock edge, with the comparator clock still at 0 V, and one in the middle of phase 2. Both set inputs are high then. The first of the 13 in ff_hot sample 2 (cycle 2, 4.0041 us) was rerun from the start of that run's deck to 6 ns past the edge, once with the bench's settings and once with reltol=1e-5 and a 0.05 ns step limit (203 s), saving the comparator's outputs, set inputs, latch nodes, the phases and the hold node. With the bench's settings q fell from 1.98 V to 0.27 V in one 0.24 ns step as the clock rose, 0.6 ns before the comparator's clock, with both set inputs at 1.98 V. With the tight settings q held through the clock edge, and the comparator's evaluation then cleared it at 4.0050 us, the same decision that the bench's run reached. The jumps at the clock edge are therefore solver jumps on the bistable latch, and they reach nothing, because the comparator's decision overwrites the latch before p1 rises and the hold gate turns on. The one change in the middle of phase 2 has not been rerun. In the CI run of commit 9f6720a (trtol=20, 3 ns steps, rebuilt clock generator) seven of the ten runs showed 2 to 54 such changes, most at 0.68 to 0.72 of a cycle, where the ramp detector ends phase 2's estimation subphase, and a few at the clock edge. The first one of ff_hot sample 1 (cycle 8.683) was rerun from the start of that run's deck to cycle 8.75, with the bench's settings and with reltol=1e-5 and a 0.05 ns step limit (about 6 CPU-minutes), saving the latch, its set inputs, the comparator clock, the hold node, trk, ser, the detector and both ramps. The tight run has no such change, the held bits at the end of every p1 are the same in both runs, and the first integrator's state at the end of every cycle agrees within 0.2 mV. The tight run also showed that the bench's settings place the end of the estimation subphase up to 4.5 ns early (68.8 to 71.7 ns against 73.3 ns in phase 1, 265.0 to 268.2 ns against 268.8 ns into the cycle in phase 2), because the slow ramps cross the detector's threshold within a few long steps. trtol=7 with 2 ns steps, the earlier setting, places it up to 1.4 ns early, at about 1.6 times the Newton iterations of the bench's settings. A t_e 6 % short gives the OTA more of the level-shift subphase, and the held bits and integrator states above show that no figure moved with it. The subphase latches of the clock generator are bistable too and are not counted by any figure, so a run that shows unexpected CLS timing must be checked against a tighter rerun of its window.
+   The post script of ``modulator_dc`` prints ``latch_jumps``, the changes of the SR latch while the comparator's clock is low. In the same CI run four of the ten runs showed 2 to 13 of them (13 in ff_hot sample 2). Reading their times from the tables, all but one came in the first nanosecond after the rising clock edge, with the comparator clock still at 0 V, and one in the middle of phase 2. Both set inputs are high then. The first of the 13 in ff_hot sample 2 (cycle 2, 4.0041 us) was rerun from the start of that run's deck to 6 ns past the edge, once with the bench's settings and once with reltol=1e-5 and a 0.05 ns step limit (203 s), saving the comparator's outputs, set inputs, latch nodes, the phases and the hold node. With the bench's settings q fell from 1.98 V to 0.27 V in one 0.24 ns step as the clock rose, 0.6 ns before the comparator's clock, with both set inputs at 1.98 V. With the tight settings q held through the clock edge, and the comparator's evaluation then cleared it at 4.0050 us, the same decision that the bench's run reached. The jumps at the clock edge are therefore solver jumps on the bistable latch, and they reach nothing, because the comparator's decision overwrites the latch before p1 rises and the hold gate turns on. The one change in the middle of phase 2 has not been rerun. In the CI run of commit 9f6720a (trtol=20, 3 ns steps, rebuilt clock generator) seven of the ten runs showed 2 to 54 such changes, most at 0.68 to 0.72 of a cycle, where the ramp detector ends phase 2's estimation subphase, and a few at the clock edge. The first one of ff_hot sample 1 (cycle 8.683) was rerun from the start of that run's deck to cycle 8.75, with the bench's settings and with reltol=1e-5 and a 0.05 ns step limit (about 6 CPU-minutes), saving the latch, its set inputs, the comparator clock, the hold node, trk, ser, the detector and both ramps. The tight run has no such change, the held bits at the end of every p1 are the same in both runs, and the first integrator's state at the end of every cycle agrees within 0.2 mV. In the CI run of commit 338cec0 (trtol=25) nine of the ten runs showed 1 to 12 such changes, none of them with an unstable cycle. The tight run also showed that the bench's settings place the end of the estimation subphase up to 4.5 ns early (68.8 to 71.7 ns against 73.3 ns in phase 1, 265.0 to 268.2 ns against 268.8 ns into the cycle in phase 2), because the slow ramps cross the detector's threshold within a few long steps. trtol=7 with 2 ns steps, the earlier setting, places it up to 1.4 ns early, at about 1.6 times the Newton iterations of the bench's settings. A t_e 6 % short gives the OTA more of the level-shift subphase, and the held bits and integrator states above show that no figure moved with it. The subphase latches of the clock generator are bistable too and are not counted by any figure, so a run that shows unexpected CLS timing must be checked against a tighter rerun of its window.

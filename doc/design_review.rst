@@ -91,12 +91,12 @@ The third review was made on the first cut on transistors and on the plan for th
    * - 9
      - In 128 cycles at tt the SR latch output jumped four times inside phase 2 with both set inputs high, and the DAC select followed, so the recorded bit could differ from the fed-back one.
      - Critical
-     - A window rerun with a tight solver showed no jump, so it is a solver artefact. The decision is sampled onto a node with no regenerative loop while p1 is high, and that node drives the DAC selects and dout. The modulator benches run with gear and KLU, now with trtol=20 and a 3 ns step limit, which stay within 0.56 mV of a tight run on the first integrator (design notes).
+     - A window rerun with a tight solver showed no jump, so it is a solver artefact. The decision is sampled onto a node with no regenerative loop while p1 is high, and that node drives the DAC selects and dout. The modulator benches run with gear and KLU, now with trtol=25 and a 3 ns step limit, which stay within 0.51 mV of a tight run on the first integrator (design notes).
      - ``unstable_cycles`` on ``modulator_dc`` and ``dc_test`` (rows ``modulator_unstable``, ``modulator_unstable_samples`` and ``dc_test_unstable``), ``latch_jumps`` printed beside it, and ``tests/test_netlist.py`` for the hold wiring.
    * - 11
      - The CI run is too slow, and the 1,088-cycle DC-test transient alone took 26 CPU-minutes.
      - Major
-     - The DC test in CI is a 200-cycle run at every corner with a sinc2 count, and the whole count is a make target. ngspice's analysis time turned out to be wall time, so every bench now prints its process's CPU time. The clock generator was rebuilt on 99 transistors, the drawn integrator's fingers are merged for simulation, and the modulator runs take trtol=20 and a 3 ns step: 335 to 375 CPU-seconds a run in the CI of 9f6720a, 85.8 CPU-minutes in all.
+     - The DC test in CI is a 200-cycle run at every corner with a sinc2 count, and the whole count is a make target. ngspice's analysis time turned out to be wall time, so every bench now prints its process's CPU time. The clock generator was rebuilt on 99 transistors, the drawn integrator's fingers are merged for simulation, and the modulator runs take trtol=25 and a 3 ns step, with one core left free: 337 to 399 CPU-seconds a run in the CI of 338cec0, 91.2 CPU-minutes in all.
      - ``.ci/run`` prints ``cpu_seconds`` of every bench run and their total against 125 CPU-minutes and 8 a run, and fails when over it.
    * - 10
      - The integrator bench printed a sample error of 31 mV at tt and 155 mV at ff_hot between the end of phase 2 and the output that the next stage holds.
@@ -116,7 +116,7 @@ The third review was made on the first cut on transistors and on the plan for th
    * - 14
      - The budget did not close with the levers named.
      - Critical
-     - The integrator bench runs 41 cycles (56 to 59 CPU-seconds extracted), the DC test 200 cycles (157 to 167 s). The modulator runs took 815 to 968 s of wall time under a shared core. The CPU accounting, the rebuilt clock generator, the merged fingers and the solver settings of finding 11 bring them to 335 to 375 CPU-seconds (CI of 9f6720a).
+     - The integrator bench runs 41 cycles (56 to 59 CPU-seconds extracted), the DC test 200 cycles (157 to 167 s). The modulator runs took 815 to 968 s of wall time under a shared core. The CPU accounting, the rebuilt clock generator, the merged fingers and the solver settings of finding 11 bring them to 337 to 399 CPU-seconds (CI of 338cec0).
      - ``.ci/run`` totals against the budget.
    * - 15
      - The model bench and its fault cost more than the budget first allowed.
