@@ -136,6 +136,8 @@ Attempts on the CI time budget
 
    The ``.ci/run`` of commit 9f6720a on a clean clone, with all of these, took 335 to 375 CPU-seconds a ``modulator_dc`` run, 85.8 CPU-minutes over its 34 bench runs and 16 minutes wall on 8 cores, inside the budget. The ``.ci/run`` of commit b0c0012, whose modulator benches and circuits were the same, took 396 to 487 s a run and 104.1 CPU-minutes, and one run (tt sample 3) went over 480 s, so CI failed. Two changes followed in commit 338cec0. trtol=25 took 8 % fewer Newton iterations than trtol=20 in the 48-cycle window on the extracted integrators (45,901 against 49,664), with the first integrator within 0.51 mV of the tight run against 0.57 mV. Its bitstream parted from the tight run's at cycle 17, where the second integrator's output was near zero at the decision. And one core is left free during CI. The ``.ci/run`` of commit 338cec0 then took 337 to 399 CPU-seconds a ``modulator_dc`` run, 91.2 CPU-minutes over its 34 bench runs and 19 minutes wall on 8 cores, inside the budget.
 
+   In that CI run ff_hot sample 1 read a DC gain error of 0.37 %, against 0.06 % in the CI of 9f6720a. Its deck from that run was rerun alone with trtol=20 (0.06 %, 412 CPU-seconds) and with trtol=25 and reltol=5e-4 (0.12 %, 514 s), each with no unstable cycle. The bitstreams of these runs part after a few dozen cycles, and the sinc2 mean over 160 cycles of one bitstream differs from another's by a few steps of 0.062 %, so a single run's figure carries about 0.3 % of spread from the solver, inside the 1 % limit. No run was made tighter than these for the whole 408 cycles.
+
 DC test in CI and the whole count
    The ``dc_test`` bench runs 200 cycles after the supply ramp with the DC test input selected, and its post script prints ``count``, the sinc2-weighted share of ones over the 160 cycles after 40 settling cycles times 1,024. The whole count over 1,024 cycles after 64 settling cycles, as the test counter makes it, is the same bench with ``cycles=1088``. Run it with ``make dc-test-count CORNER=tt``, which prints ``counted_ones`` as well, at one corner only.
 
