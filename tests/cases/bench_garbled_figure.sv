@@ -1,0 +1,7 @@
+// Bench that prints a garbled figure
+module garbled_tb;
+  initial begin
+    $display("failures = x");
+    $finish;
+  end
+endmodule

@@ -1,0 +1,2 @@
+create_clock -name clk -period 390.6250 [get_ports {clk}]
+set_timing_derate -early 0.9500
