@@ -5,7 +5,7 @@ DRAWN := signoff/integrator.toml
 CORNER ?= tt
 BENCH ?= modulator_dc
 
-.PHONY: setup modulator sim unit gds extract png check crossings dc-test-count cases clean
+.PHONY: setup modulator sim unit gds extract png check crossings dc-test-count counter flow cases clean
 
 setup:
 	@scripts/install
@@ -56,6 +56,14 @@ check: unit extract
 # block benches at the corners outside CI, table in doc/crossings.rst
 crossings: setup extract
 	python3 scripts/crossings.py --jobs 5
+
+# test counter bench and reset test in Icarus, in build/counter
+counter: setup
+	python3 -m jasclsdelta.counter_bench
+
+# test counter through the stock OpenROAD flow, in build/counter_flow
+flow: setup
+	python3 -m jasclsdelta.counter_flow
 
 cases:
 	python3 tests/cases/make_cases.py
