@@ -118,6 +118,6 @@ Results
      - 1.8 s and 109 s
      - both runs above
 
-The setup slack is large because the period is long. The longest path between registers takes about 5 ns at the slow corner, and the rest of the setup slack is the input budget. A copy of the counter with a window of 1,023 cycles fails 466 checks of the testbench.
+The setup slack is large because the period is long. The longest path between registers takes about 5 ns at the slow corner, and the rest of the setup slack is the input budget. A copy of the counter with a window of 1,023 cycles fails 14,958 checks of the testbench (``failures = 14958``).
 
 You can run the testbenches with ``make counter`` and the flow with ``make flow``. Both print the same figures, in ``build/counter`` and ``build/counter_flow``.
