@@ -10,9 +10,9 @@ module test_counter (
   output logic        done
 );
 
-  localparam integer SETTLE_CYCLES = 64;
-  localparam integer COUNT_CYCLES = 1024;
-  localparam integer LAST_CYCLE = SETTLE_CYCLES + COUNT_CYCLES - 1;
+  localparam logic [10:0] SETTLE_CYCLES = 11'd64;
+  localparam logic [10:0] COUNT_CYCLES = 11'd1024;
+  localparam logic [10:0] LAST_CYCLE = SETTLE_CYCLES + COUNT_CYCLES - 11'd1;
 
   logic [10:0] cycle;
   logic [10:0] ones;
