@@ -115,7 +115,7 @@ Results
      - 0.359 ns and 0.110 ns
      - same run
    * - CPU time of the testbenches and of the flow
-     - 1.8 s and 109 s
+     - 1.5 s and 111 s
      - both runs above
 
 The setup slack is large because the period is long. The longest path between registers takes about 5 ns at the slow corner, and the rest of the setup slack is the input budget. A copy of the counter with a window of 1,023 cycles fails 14,958 checks of the testbench (``failures = 14958``).
