@@ -14,8 +14,8 @@ CLOCK, DATA, INPUT, SCALE = "v(clk)", "v(dout)", "xin", "fs"
 LATCH, LATCH_CLOCK = "v(xmod.q)", "v(xmod.cmp)"
 
 
-def measure(path, vdd):
-    """Gain, offset and the two input levels of a +x then -x run."""
+def level_runs(path, vdd):
+    """Bits of the +x run and of the -x run after it, their levels and the unstable cycles."""
     table = read_table(path, [CLOCK, DATA, INPUT, SCALE])
     bits, levels = sample_cycles(table, CLOCK, DATA, vdd, select=INPUT)
     scale = float(np.median(table[SCALE]))
@@ -41,8 +41,14 @@ def measure(path, vdd):
     low = float(np.median(levels[first_b:first_b + length_b]))
     if abs(high + low) > 0.01 * high:
         raise MeasurementError(f"input levels {high:.4f} and {low:.4f} FS are not symmetric")
+    return positive, negative, high, low, unstable_cycles(table, CLOCK, DATA, vdd)
+
+
+def measure(path, vdd):
+    """Gain, offset and the two input levels of a +x then -x run."""
+    positive, negative, high, low, unstable = level_runs(path, vdd)
     gain, offset = dc_gain(positive, negative, (high - low) / 2)
-    return gain, offset, high, low, unstable_cycles(table, CLOCK, DATA, vdd)
+    return gain, offset, high, low, unstable
 
 
 def latch_jumps(path, vdd):
