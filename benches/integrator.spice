@@ -234,6 +234,10 @@ let edge_error_mv = edge_error*1e3
 echo "sample error worst in cycle $&worst_cycle at a held state of $&worst_state V per side"
 echo "sample error at the 50 % crossings, kicks included: $&edge_error_mv mV"
 echo "sample_error_mv = $&sample_error_mv"
+* held states with CLS on and off, for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+wrdata integrator_decay.txt ya yc
 rusage time
 shell python3 $ROOT/scripts/bench_cpu.py
 .endc
