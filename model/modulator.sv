@@ -76,8 +76,10 @@ module modulator_model #(
       v = (y2 >= 0.0) ? 1.0 : -1.0;
 
       // unit Gaussian samples in steps of 1e-6, from fixed-seed generators
-      noise1 = $dist_normal(seed1, 0, 1000000) / 1.0e6;
-      noise2 = $dist_normal(seed2, 0, 1000000) / 1.0e6;
+      // A generator whose noise is zero is not drawn, which saves a quarter of the run time
+      // and leaves the other generator's sequence as it was.
+      noise1 = (NOISE1 != 0.0) ? $dist_normal(seed1, 0, 1000000) / 1.0e6 : 0.0;
+      noise2 = (NOISE2 != 0.0) ? $dist_normal(seed2, 0, 1000000) / 1.0e6 : 0.0;
       input_level = dc_test ? DC_TEST_LEVEL : x;
       next1 = (1.0 - leak(y1, LEAK1_SMALL, LEAK1_LARGE)) * y1
             + COEFFICIENT1 * (input_level + NOISE1 * noise1 - v) - RESONATOR * y2;
