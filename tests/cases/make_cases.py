@@ -77,6 +77,24 @@ def sinc2_count_case():
     return waves(bits, [select])
 
 
+def write_bits(name, bits, note=True):
+    """One value a line, as the model testbench writes dout."""
+    path = os.path.join(HERE, name)
+    with open(path, "w") as handle:
+        if note:
+            handle.write(NOTE)
+        handle.write("".join(f"{bit}\n" for bit in bits))
+    print(f"make_cases: wrote {path} ({len(bits)} lines)")
+
+
+def square_bits(cycles, garble=None, value=None):
+    """A 0/1 square wave of period 64, with one bit replaced by value."""
+    bits = [str((cycle // 32) % 2) for cycle in range(cycles)]
+    if garble is not None:
+        bits[garble] = value
+    return bits
+
+
 def main():
     header = ["time", "v(clk)", "v(dout)", "xin", "fs"]
     write("dc_gain_two.txt", header, dc_case(212))
@@ -84,6 +102,17 @@ def main():
     write("dc_garbled.txt", header, dc_case(212), garble=1000)
     write("count_512.txt", ["time", "v(clk)", "v(dout)", "v(dc_test)"], count_case())
     write("count_768.txt", ["time", "v(clk)", "v(dout)", "v(dc_test)"], sinc2_count_case())
+    write_bits("bits_short.txt", square_bits(1000))
+    write_bits("bits_garbled.txt", square_bits(1100, 700, "2"))
+    write_bits("bits_letter.txt", square_bits(1100, 900, "l"))
+    write_bits("bits_empty.txt", [])
+
+    # the model testbench reads its input without a note line
+    lines = [f"{0.25:.6f} 0" for _ in range(20)]
+    lines[11] = "0.25 x"
+    write_bits("model_input_garbled.txt", lines, note=False)
+    lines[11] = "quarter 0"
+    write_bits("model_input_text.txt", lines, note=False)
 
 
 if __name__ == "__main__":
