@@ -5,7 +5,7 @@ DRAWN := signoff/integrator.toml
 CORNER ?= tt
 BENCH ?= modulator_dc
 
-.PHONY: setup modulator sim unit gds extract png check crossings dc-test-count cases clean
+.PHONY: setup modulator sim unit gds extract png check crossings dc-test-count cases sndr-attempts spectra clean
 
 setup:
 	@scripts/install
@@ -59,6 +59,14 @@ crossings: setup extract
 
 cases:
 	python3 tests/cases/make_cases.py
+
+# SNDR attempts within the specified loop on the model, table in doc/sndr_attempts.rst
+sndr-attempts:
+	python3 scripts/sndr_study.py attempts --write
+
+# model spectra of 262,144 points from -90 to 0 dBFS, table in doc/sndr_attempts.rst
+spectra:
+	python3 scripts/sndr_study.py spectra --write
 
 clean:
 	rm -rf build

@@ -47,6 +47,8 @@ class Parameters:
     noise1: float = 0.0
     noise2: float = 0.0
     dc_test_level: float = 0.5
+    offset: float = 0.0
+    hysteresis: float = 0.0
 
     def to_json(self, path=None):
         """JSON text of the parameters, also written to path if one is given."""

@@ -16,6 +16,8 @@ module model_tb #(
   parameter real NOISE1 = 0.0,
   parameter real NOISE2 = 0.0,
   parameter real DC_TEST_LEVEL = 0.5,
+  parameter real OFFSET = 0.0,
+  parameter real HYSTERESIS = 0.0,
   parameter integer SEED = 1,
   parameter real PERIOD = 390.625,
   parameter INPUT_FILE = "model_input.txt",
@@ -44,6 +46,8 @@ module model_tb #(
     .NOISE1(NOISE1),
     .NOISE2(NOISE2),
     .DC_TEST_LEVEL(DC_TEST_LEVEL),
+    .OFFSET(OFFSET),
+    .HYSTERESIS(HYSTERESIS),
     .SEED(SEED)
   ) dut (
     .clk(clk),

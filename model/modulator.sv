@@ -2,7 +2,8 @@
 `timescale 1ns/1ps
 
 // In full-scale units (0.8 V differential), on every rising clock edge:
-//   v      = sign(y2), the decision that the comparator latched as phase 2 ended
+//   v      = sign(y2 - offset), the decision that the comparator latched as phase 2 ended,
+//            kept from the cycle before while |y2 - offset| < hysteresis/2
 //   y1    <= clip1((1 - a1(y1))·y1 + b1·(x + n1 - v) - g·y2)
 //   y2    <= clip2((1 - a2(y2))·y2 + b2·(y1 + n2 - v))
 // a1 and a2 are the integrators' pole errors, taken at a small and a large held state and
@@ -25,6 +26,8 @@ module modulator_model #(
   parameter real NOISE1 = 0.0,
   parameter real NOISE2 = 0.0,
   parameter real DC_TEST_LEVEL = 0.5,
+  parameter real OFFSET = 0.0,
+  parameter real HYSTERESIS = 0.0,
   parameter integer SEED = 1
 ) (
   input  logic clk,
@@ -71,9 +74,13 @@ module modulator_model #(
     if (reset) begin
       y1 = 0.0;
       y2 = 0.0;
+      v = 1.0;
       dout <= 1'b0;
     end else begin
-      v = (y2 >= 0.0) ? 1.0 : -1.0;
+      if (y2 - OFFSET >= HYSTERESIS / 2.0)
+        v = 1.0;
+      else if (y2 - OFFSET < -HYSTERESIS / 2.0)
+        v = -1.0;
 
       // unit Gaussian samples in steps of 1e-6, from fixed-seed generators
       // A generator whose noise is zero is not drawn, which saves a quarter of the run time
