@@ -250,7 +250,8 @@ limit and the SNDR stays within 6 dB of its figure at -6 dBFS. DR is the power o
 level (0.32 V^2 at 0 dBFS) over the in-band noise at -60 dBFS, averaged over four seeds and
 the tone bins 25 and 27. With the nominal set, the first integrator reaches the 1.5 FS limit at
 -3 dBFS, so full scale is -4 dBFS and DR is 74.8 dB (SNDR 72.5 dB and HD3 -85.4 dBc in one draw,
-14 CPU-seconds for the whole set). The ideal loop with its default limit of 2 FS holds -2 dBFS.
+14 CPU-seconds for the whole set). The model's default parameters (no leakage or noise, a 2 FS
+limit, g = 1/650) hold -2 dBFS and give 77.5 dB.
 Note that -4 dBFS reaches the limit within the longer record of the spectra below, so the
 swing limit, not the noise floor, sets the dynamic range of the nominal set.
 
