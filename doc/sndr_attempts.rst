@@ -98,7 +98,7 @@ All rows are made by ``make sndr-attempts``. You can run the rows of one attempt
 
 .. generated attempts: begin
 
-Written by ``make sndr-attempts`` on commit f0cabce with local changes. Each figure is the mean of 8 draws at -6 dBFS (4 seeds, tone bins 25 and 27, 65536 points after 1024 settling cycles).
+Written by ``make sndr-attempts`` on commit b22be59. Each figure is the mean of 8 draws at -6 dBFS (4 seeds, tone bins 25 and 27, 65536 points after 1024 settling cycles).
 
 .. list-table::
    :header-rows: 1
@@ -267,7 +267,7 @@ The long spectra are made by ``make spectra`` and the datasheet's plots by
 
 .. generated spectra: begin
 
-Written by ``make spectra`` on commit f0cabce with local changes, from the nominal set and the ideal loop with the same g, 262144 points after 1024 settling cycles, tone bin 103, seed 1.
+Written by ``make spectra`` on commit b22be59, from the nominal set and the ideal loop with the same g, 262144 points after 1024 settling cycles, tone bin 103, seed 1.
 
 .. list-table::
    :header-rows: 1
