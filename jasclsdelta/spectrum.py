@@ -150,7 +150,7 @@ def measure(sequence, tone_bin=None, clock=CLOCK, band=BAND, first_bin=FIRST_BIN
             "use a whole number of cycles in the record"
         )
 
-    # noise and distortion in the band
+    # sum noise and distortion in the band
     in_band = np.zeros(len(power), dtype=bool)
     in_band[first_bin:last + 1] = True
     in_band[signal_bins] = False
@@ -158,7 +158,7 @@ def measure(sequence, tone_bin=None, clock=CLOCK, band=BAND, first_bin=FIRST_BIN
     if noise <= 0:
         raise MeasurementError("no noise in the band; the sequence cannot be a modulator output")
 
-    # third harmonic, folded if it lies above half the clock
+    # take the third harmonic, folded if it lies above half the clock
     third = (3 * tone) % points
     third = min(third, points - third)
     if third - LOBE < 1 or third + LOBE >= len(power):
