@@ -5,7 +5,7 @@ DRAWN := signoff/integrator.toml
 CORNER ?= tt
 BENCH ?= modulator_dc
 
-.PHONY: setup modulator sim unit gds extract png check crossings dc-test-count counter flow cases sndr-attempts spectra clean
+.PHONY: setup modulator sim unit gds extract png check crossings dc-test-count counter flow cases sndr-attempts spectra plots clean
 
 setup:
 	@scripts/install
@@ -64,6 +64,11 @@ counter: setup
 # test counter through the stock OpenROAD flow, in build/counter_flow
 flow: setup
 	python3 -m jasclsdelta.counter_flow
+
+# datasheet plots from the last sign-off run (make check): model spectrum and SNDR at tt, integrator decay
+plots:
+	python3 scripts/plot_model.py --parameters build/signoff/jasclsdelta/spec/model/tt/model_parameters.json
+	python3 scripts/plot_decay.py
 
 cases:
 	python3 tests/cases/make_cases.py
