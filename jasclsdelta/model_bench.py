@@ -32,6 +32,12 @@ LEVEL_CYCLES = 200
 LEVEL = 0.25
 
 
+def cpu_seconds():
+    """CPU time of this script and every simulation that it has finished."""
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(item.ru_utime + item.ru_stime for item in usage)
+
+
 def log(message):
     print(f"model: {message}", flush=True)
 
@@ -58,6 +64,7 @@ def run_spice(deck, folder, names):
     with open(log_path, "w") as out:
         code = subprocess.call(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
     text = open(log_path).read()
+    log(f"{os.path.basename(deck)} done, {cpu_seconds():.1f} CPU-seconds so far")
     if code != 0:
         raise MeasurementError(f"ngspice exited with {code} on {deck}, see {log_path}")
     for marker in ("Error", "error:", "Simulation interrupted", "aborted"):
@@ -190,9 +197,7 @@ def main():
         print(f"model: error: {error}", file=sys.stderr)
         return 1
     finally:
-        # CPU time of this script and every simulation that it started
-        usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-        print(f"cpu_seconds = {sum(item.ru_utime + item.ru_stime for item in usage):.1f}")
+        print(f"cpu_seconds = {cpu_seconds():.1f}")
     return 0
 
 

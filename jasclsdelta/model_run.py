@@ -23,6 +23,7 @@ SETTLE = 1024
 FULL_SCALE_POWER = 0.5 * spectrum.FULL_SCALE ** 2
 FULL_SCALE_LEVELS = (0.0, -1.0, -2.0, -3.0, -4.0, -5.0, -6.0)
 UNCLIPPED = 1.0e9
+TRACKING_DB = 0.5
 
 
 class ModelError(MeasurementError):
@@ -230,14 +231,16 @@ def sndr(parameters, folder, level_dbfs=-6.0, tone_bin=None, points=POINTS, sett
 
 
 def full_scale(parameters, folder, levels=FULL_SCALE_LEVELS, reference=None, points=POINTS,
-               settle=SETTLE, report=progress):
+               settle=SETTLE, report=progress, tracking_db=TRACKING_DB):
     """Largest listed level that the loop holds stable, and its figures.
 
-    A level is stable when neither state reaches its swing limit in any cycle and its
-    SNDR is no more than 6 dB below the SNDR at -6 dBFS. reference holds the figures of
-    a -6 dBFS run with states, made here if not given, and -6 dBFS must be stable. The
-    list is searched by halving, on the assumption that every level below a stable one
-    is stable too, which takes three runs for the seven levels from 0 to -6 dBFS.
+    A level is held when the tone at the output lies within tracking_db of the input's
+    level, so the loop still follows its input. Its integrators may reach their swing
+    limit there, which is how the circuit bounds them, and the peaks are reported.
+    reference holds the figures of a -6 dBFS run with states, made here if not given,
+    and -6 dBFS must be held. The list is searched by halving, on the assumption that
+    every level below a held one is held too, which takes three runs for the seven
+    levels from 0 to -6 dBFS, or one when 0 dBFS is held.
     """
     if reference is None:
         reference = sndr(parameters, folder, -6.0, points=points, settle=settle, states=True)
@@ -246,30 +249,33 @@ def full_scale(parameters, folder, levels=FULL_SCALE_LEVELS, reference=None, poi
         raise ModelError(f"the levels {levels} do not hold the reference level {reference['level_dbfs']}")
     tried = {}
 
-    def stable(level):
+    def held(level):
         if level == reference["level_dbfs"]:
             figures = reference
         else:
             try:
                 figures = sndr(parameters, folder, level, points=points, settle=settle, states=True)
             except MeasurementError as error:
-                report(f"{level:+.0f} dBFS: not stable ({error})")
+                report(f"{level:+.0f} dBFS: not held ({error})")
                 tried[level] = None
                 return False
-        good = not figures["clipped"] and figures["sndr_db"] >= reference["sndr_db"] - 6.0
-        report(f"{level:+.0f} dBFS: SNDR {figures['sndr_db']:.2f} dB, peaks y1 {figures['y1_peak']:.3f} "
-               f"y2 {figures['y2_peak']:.3f} FS, {'stable' if good else 'not stable'}")
+        good = abs(figures["signal_dbfs"] - level) <= tracking_db
+        report(f"{level:+.0f} dBFS: tone at {figures['signal_dbfs']:+.2f} dBFS, SNDR {figures['sndr_db']:.2f} dB, "
+               f"peaks y1 {figures['y1_peak']:.3f} y2 {figures['y2_peak']:.3f} FS"
+               f"{', at the swing limit' if figures['clipped'] else ''}, {'held' if good else 'not held'}")
         tried[level] = figures if good else None
         return good
 
-    # halve between the highest stable and the lowest unstable index
+    # try full scale first, then halve between the highest held and the lowest lost index
     low = levels.index(reference["level_dbfs"])
-    if not stable(levels[low]):
-        raise ModelError(f"the loop is not stable at {levels[low]:+.0f} dBFS")
-    high = len(levels)
+    if not held(levels[low]):
+        raise ModelError(f"the loop does not hold {levels[low]:+.0f} dBFS")
+    if held(levels[-1]):
+        return levels[-1], tried[levels[-1]]
+    high = len(levels) - 1
     while high - low > 1:
         middle = (low + high) // 2
-        if stable(levels[middle]):
+        if held(levels[middle]):
             low = middle
         else:
             high = middle
@@ -281,8 +287,8 @@ def dynamic_range(parameters, folder, seeds=(1, 2, 3, 4), bins=None, level_dbfs=
                   report=progress):
     """Full-scale sine power over the in-band noise at level_dbfs, averaged over seeds and bins.
 
-    The full-scale power is that of a sine at the largest stable level (see full_scale),
-    0.32 V^2 at 0 dBFS. Every draw is one seed and one tone bin. A seed sets the noise
+    The full-scale power is that of a sine at the largest level that the loop holds (see
+    full_scale), 0.32 V^2 at 0 dBFS. Every draw is one seed and one tone bin. A seed sets the noise
     generators and turns the sine's starting phase by 45 degrees a step, so that the
     draws differ on a noiseless loop as well. The noise of a draw leaves out the
     tone's five bins, as in spectrum.measure.

@@ -127,25 +127,41 @@ def test_dynamic_range_is_power_over_floor(tmp_path):
 
 
 @pytest.mark.parametrize("edge", [-0.5, -2.5, -4.5, -5.5])
-def test_full_scale_search_finds_the_highest_stable_level(monkeypatch, edge):
+def test_full_scale_search_finds_the_highest_held_level(monkeypatch, edge):
     tried = []
 
     def fake(parameters, folder, level, **options):
         tried.append(level)
-        return {"level_dbfs": level, "sndr_db": 70.0 if level <= edge else 40.0, "clipped": False,
+        signal = level if level <= edge else level - 2.0
+        return {"level_dbfs": level, "signal_dbfs": signal, "sndr_db": 70.0, "clipped": False,
                 "y1_peak": 1.0, "y2_peak": 1.0}
 
     monkeypatch.setattr(model_run, "sndr", fake)
     level, figures = full_scale(Parameters(), "unused", report=lambda message: None)
     assert level == math.floor(edge)
     assert figures["level_dbfs"] == level
-    assert len(tried) <= 4
+    assert len(tried) <= 5
 
 
-def test_full_scale_refuses_clipping_at_the_reference(monkeypatch):
+def test_full_scale_takes_zero_dbfs_when_held_at_the_swing_limit(monkeypatch):
+    tried = []
+
+    def fake(parameters, folder, level, **options):
+        tried.append(level)
+        return {"level_dbfs": level, "signal_dbfs": level - 0.04, "sndr_db": 43.0, "clipped": level == 0.0,
+                "y1_peak": 1.8, "y2_peak": 2.5}
+
+    monkeypatch.setattr(model_run, "sndr", fake)
+    level, figures = full_scale(Parameters(), "unused", report=lambda message: None)
+    assert level == 0.0
+    assert tried == [-6.0, 0.0]
+
+
+def test_full_scale_refuses_a_lost_reference(monkeypatch):
     monkeypatch.setattr(model_run, "sndr", lambda *arguments, **options: {
-        "level_dbfs": -6.0, "sndr_db": 70.0, "clipped": True, "y1_peak": 1.5, "y2_peak": 1.0})
-    with pytest.raises(ModelError, match="not stable at -6"):
+        "level_dbfs": -6.0, "signal_dbfs": -7.0, "sndr_db": 70.0, "clipped": False, "y1_peak": 1.5,
+        "y2_peak": 1.0})
+    with pytest.raises(ModelError, match="does not hold -6"):
         full_scale(Parameters(), "unused", report=lambda message: None)
 
 
