@@ -4,7 +4,7 @@
 // One model driving its own counter, with a reference count kept from the same bits
 module counter_check #(
   parameter NAME = "nominal",
-  parameter real RESONATOR = 1.0 / 576.0,
+  parameter real RESONATOR = 1.0 / 567.0,
   parameter real DC_TEST_LEVEL = 0.5,
   parameter integer SEED = 1
 ) (
@@ -23,19 +23,21 @@ module counter_check #(
   logic [10:0] code;
   logic done;
 
-  // pole errors, swing and noise as in the CI run of commit 338cec0
+  // coefficients, pole errors, swing and noise of the model bench's run at tt on commit 4ebee9a
   modulator_model #(
-    .COEFFICIENT1(0.5),
-    .COEFFICIENT2(0.5),
+    .COEFFICIENT1(0.4993),
+    .COEFFICIENT2(0.4993),
     .RESONATOR(RESONATOR),
-    .LEAK1_SMALL(1.0e-4),
-    .LEAK1_LARGE(1.0e-4),
-    .LEAK2_SMALL(1.0e-4),
-    .LEAK2_LARGE(1.0e-4),
-    .SWING1(1.5),
-    .SWING2(1.5),
-    .NOISE1(2.0e-4),
-    .NOISE2(2.0e-4),
+    .LEAK1_SMALL(5.01e-5),
+    .LEAK1_LARGE(7.17e-5),
+    .LEAK2_SMALL(6.69e-5),
+    .LEAK2_LARGE(6.69e-5),
+    .STATE_SMALL(0.249),
+    .STATE_LARGE(1.373),
+    .SWING1(2.476),
+    .SWING2(2.476),
+    .NOISE1(3.99e-4),
+    .NOISE2(1.61e-4),
     .DC_TEST_LEVEL(DC_TEST_LEVEL),
     .SEED(SEED)
   ) model (
@@ -140,32 +142,32 @@ module test_counter_tb;
 
   always #(PERIOD / 2.0) clk = ~clk;
 
-  // corner resonator coefficients from the CI run of commit 338cec0
-  counter_check #(.NAME("nominal"), .RESONATOR(1.0 / 576.0), .DC_TEST_LEVEL(0.5), .SEED(11))
+  // resonator coefficients of the model bench's runs at tt (commit 4ebee9a), ss_cold and ff_hot (b483ad7)
+  counter_check #(.NAME("nominal"), .RESONATOR(1.0 / 567.0), .DC_TEST_LEVEL(0.5), .SEED(11))
     nominal_test (clk, reset, dc_test, failures[0], codes[0]);
-  counter_check #(.NAME("ss_cold"), .RESONATOR(1.0 / 517.0), .DC_TEST_LEVEL(0.5), .SEED(12))
+  counter_check #(.NAME("ss_cold"), .RESONATOR(1.0 / 510.0), .DC_TEST_LEVEL(0.5), .SEED(12))
     ss_cold_test (clk, reset, dc_test, failures[1], codes[1]);
-  counter_check #(.NAME("ff_hot"), .RESONATOR(1.0 / 642.0), .DC_TEST_LEVEL(0.5), .SEED(13))
+  counter_check #(.NAME("ff_hot"), .RESONATOR(1.0 / 631.0), .DC_TEST_LEVEL(0.5), .SEED(13))
     ff_hot_test (clk, reset, dc_test, failures[2], codes[2]);
 
   // levels near either end of the code, set through the model's DC-test level
-  counter_check #(.NAME("nominal"), .RESONATOR(1.0 / 576.0), .DC_TEST_LEVEL(-0.97), .SEED(21))
+  counter_check #(.NAME("nominal"), .RESONATOR(1.0 / 567.0), .DC_TEST_LEVEL(-0.97), .SEED(21))
     nominal_low (clk, reset, dc_test, failures[3], codes[3]);
-  counter_check #(.NAME("ss_cold"), .RESONATOR(1.0 / 517.0), .DC_TEST_LEVEL(-0.97), .SEED(22))
+  counter_check #(.NAME("ss_cold"), .RESONATOR(1.0 / 510.0), .DC_TEST_LEVEL(-0.97), .SEED(22))
     ss_cold_low (clk, reset, dc_test, failures[4], codes[4]);
-  counter_check #(.NAME("ff_hot"), .RESONATOR(1.0 / 642.0), .DC_TEST_LEVEL(-0.97), .SEED(23))
+  counter_check #(.NAME("ff_hot"), .RESONATOR(1.0 / 631.0), .DC_TEST_LEVEL(-0.97), .SEED(23))
     ff_hot_low (clk, reset, dc_test, failures[5], codes[5]);
-  counter_check #(.NAME("nominal"), .RESONATOR(1.0 / 576.0), .DC_TEST_LEVEL(0.97), .SEED(31))
+  counter_check #(.NAME("nominal"), .RESONATOR(1.0 / 567.0), .DC_TEST_LEVEL(0.97), .SEED(31))
     nominal_high (clk, reset, dc_test, failures[6], codes[6]);
-  counter_check #(.NAME("ss_cold"), .RESONATOR(1.0 / 517.0), .DC_TEST_LEVEL(0.97), .SEED(32))
+  counter_check #(.NAME("ss_cold"), .RESONATOR(1.0 / 510.0), .DC_TEST_LEVEL(0.97), .SEED(32))
     ss_cold_high (clk, reset, dc_test, failures[7], codes[7]);
-  counter_check #(.NAME("ff_hot"), .RESONATOR(1.0 / 642.0), .DC_TEST_LEVEL(0.97), .SEED(33))
+  counter_check #(.NAME("ff_hot"), .RESONATOR(1.0 / 631.0), .DC_TEST_LEVEL(0.97), .SEED(33))
     ff_hot_high (clk, reset, dc_test, failures[8], codes[8]);
 
   // levels past full scale overload the loop and give all zeros or all ones, codes 0 and 1,024
-  counter_check #(.NAME("nominal"), .RESONATOR(1.0 / 576.0), .DC_TEST_LEVEL(-1.2), .SEED(41))
+  counter_check #(.NAME("nominal"), .RESONATOR(1.0 / 567.0), .DC_TEST_LEVEL(-1.2), .SEED(41))
     nominal_floor (clk, reset, dc_test, failures[9], codes[9]);
-  counter_check #(.NAME("nominal"), .RESONATOR(1.0 / 576.0), .DC_TEST_LEVEL(1.2), .SEED(42))
+  counter_check #(.NAME("nominal"), .RESONATOR(1.0 / 567.0), .DC_TEST_LEVEL(1.2), .SEED(42))
     nominal_ceiling (clk, reset, dc_test, failures[10], codes[10]);
 
   // hold dc_test at one level for a number of rising edges, changing it at the falling edge

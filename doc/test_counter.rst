@@ -81,7 +81,7 @@ The DC test input of +0.5 FS gives 768 on an ideal loop. A code of 1,024 (``100 
 Verification
 ------------
 
-The testbench runs the modulator's real-number model in Icarus and drives one counter from each of eleven models. Three parameter sets come from the CI run of commit 338cec0 (resonator coefficient 1/576 nominal, 1/517 at ss_cold and 1/642 at ff_hot, pole errors of 1e-4 at both held states, a swing of 1.5 FS, input noise of 2e-4 FS rms and coefficients of 0.5). Each set runs at DC test levels of +0.5, -0.97 and +0.97 FS, set through the model's DC test level, and the nominal set also runs at -1.2 and +1.2 FS, which overload the loop and give codes of 0 and 1,024. The testbench keeps its own record of the bits at every rising edge with ``dc_test`` high, adds up edges 64 to 1,087, and at every falling edge compares ``done`` and ``code`` with it exactly. Its sequence holds ``done`` for 2,100 edges, drops ``dc_test`` in the settling cycles, in the middle of the count, for a single edge and one edge before the end, and pulses ``reset`` in the middle of a count.
+The testbench runs the modulator's real-number model in Icarus and drives one counter from each of eleven models. Three parameter sets are typed in from ``signoff sim`` runs of the model bench: the resonator coefficient of the runs at tt (1/567, commit 4ebee9a), ss_cold (1/510) and ff_hot (1/631, both commit b483ad7), and the tt run's coefficients (0.4993), pole errors (5.0e-5 and 7.2e-5 for the first integrator, 6.7e-5 for the second), swing limit (2.48 FS) and input noise (4.0e-4 and 1.6e-4 FS rms). Each set runs at DC test levels of +0.5, -0.97 and +0.97 FS, set through the model's DC test level, and the nominal set also runs at -1.2 and +1.2 FS, which overload the loop and give codes of 0 and 1,024. The testbench keeps its own record of the bits at every rising edge with ``dc_test`` high, adds up edges 64 to 1,087, and at every falling edge compares ``done`` and ``code`` with it exactly. Its sequence holds ``done`` for 2,100 edges, drops ``dc_test`` in the settling cycles, in the middle of the count, for a single edge and one edge before the end, and pulses ``reset`` in the middle of a count.
 
 The reset test starts the counter with ``dc_test`` high and ``dout`` unknown, asserts ``reset`` between clock edges, and counts every output bit that is not 0 or 1 after that.
 
@@ -103,8 +103,8 @@ Results
      - 0
      - same run
    * - Codes at +0.5, -0.97 and +0.97 FS
-     - 767 to 768, 20 to 21, 1,003 to 1,004
-     - same run, model
+     - 768, 18 to 19, 1,005 to 1,006
+     - ``python3 -m jasclsdelta.counter_bench`` with the parameter sets above, model
    * - Routing violations
      - 0
      - ``signoff sim signoff/jasclsdelta.toml flow --corner tt``
