@@ -68,34 +68,96 @@ xpdd2bp p2db p2d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 xcmpn cmp p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ comparator clock, about 10 fF
 xcmpp cmp p2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ comparator clock, about 10 fF
 
-* Subphase ramps
-* The subphase clock, p1 or (clk and not p2), toggles when either phase falls, so a subphase
-* edge never comes before the phase edge. Ramp a is its complement and ramp b its copy, each
-* with a starved pull-down, so each ramp delays one edge by t_e. Exactly one ramp discharges
-* at a time, so they share one current source. A ramp floats high for the nanosecond between
-* a clock edge and the phase edge that follows it, which its capacitor rides out.
-xramp ramp_s ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.5 uA into the ramp capacitors
-xrampapa ra_s p1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pair at twice the width, fast precharge
-xrampapb ra clk ra_s vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pair at twice the width, fast precharge
-xrampana ra p1 ramp_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch only, the source sets the rate
-xrampanb ra clk rampa_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch only, the source sets the rate
-xrampanc rampa_s p2b ramp_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch only, the source sets the rate
-xcrampa ra vss sky130_fd_pr__cap_mim_m3_1 w=9.32 l=9.32 $ 0.18 pF, t_e of about 85 ns
-xrampbpa rb_s ckb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pair at twice the width, fast precharge
-xrampbpb rb p2 rb_s vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pair at twice the width, fast precharge
-xrampbna rb p1b rampb_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch only, the source sets the rate
-xrampbnb rampb_s ckb ramp_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch only, the source sets the rate
-xrampbnc rampb_s p2 ramp_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch only, the source sets the rate
-xcrampb rb vss sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65 $ smaller than ramp a, because its detector device sits at the foot of the stack and trips lower
+* Subphase clock
+* sub is p1 or (clk and not p2), so it toggles only after a phase has fallen.
+xsubna subb p1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xsubnb subb clk subb_s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair at twice the width
+xsubnc subb_s p2b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair at twice the width
+xsubpa subb_t p1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pair at twice the width
+xsubpb subb clk subb_t vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pair at twice the width
+xsubpc subb p2b subb_t vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pair at twice the width
+xsubn sub subb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives five gates
+xsubp sub subb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, drives five gates
+
+* Subphase delay bias
+* The delay takes one small leg from ibias, because gate capacitance added there slows
+* the gap and bottom-plate stages. Its mirrors are repeated units, because the kit's models
+* are binned by width, and one wider diode in another bin mirrored 1.5 times the current.
+xdlyn pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 1.2 uA, sets only the ramps' swing
+xdlyp1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode unit, five share the leg's current
+xdlyp2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode unit, five share the leg's current
+xdlyp3 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode unit, five share the leg's current
+xdlyp4 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode unit, five share the leg's current
+xdlyp5 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode unit, five share the leg's current
+xnbiasp1 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ feed unit, five set the sink's current
+xnbiasp2 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ feed unit, five set the sink's current
+xnbiasp3 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ feed unit, five set the sink's current
+xnbiasp4 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ feed unit, five set the sink's current
+xnbiasp5 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ feed unit, five set the sink's current
+xnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode, the same unit as the sink
+
+* Subphase delay
+* Each ramp is charged through the other phase and discharged from its own phase edge until
+* it falls back through its detector's threshold, where a latch stops the sink. The charge
+* balances every cycle, so t_e is 2/5 (the charger's current over the sink's) of the other
+* phase, whatever the supply, the capacitor, the threshold or the detector's delay. The
+* charger and the sink are steered, never switched off, so no channel charge spills onto a
+* ramp at an edge. After power-up a ramp can start at vdd and its first discharge can fill
+* a whole phase, and t_e is settled from the next cycle on.
+xcharge1 feed pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ charger unit, two give 2/5 of the sink's current
+xcharge2 feed pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ charger unit, two give 2/5 of the sink's current
+xsink sink nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same unit as its diode
+xdumpa dump_s discharge_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ switch only, the sink sets the current
+xdumpb sink discharge_b dump_s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ switch only, the sink sets the current
+
+* Ramp a, phase 1
+* The latch holds the end of the subphase, because the ramp climbs back through the
+* threshold within the same phase.
+xfeeda ra sub feed vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ switch only, the charger sets the current
+xdraina ra discharge_a sink vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch only, the sink sets the current
+xcrampa ra vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ about 0.17 pF, sets only the swing, small enough for the first discharge after power-up
+xtripa trip_a ra vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ detector, its threshold drops out of t_e
+xtriploada trip_a pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ detector load, a quarter of the sink's current
+xdonebana doneb_a trip_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xdonebanb doneb_a done_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xdonebapa doneb_a_s trip_a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pair at twice the width
+xdonebapb doneb_a done_a doneb_a_s vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pair at twice the width
+xdoneana done_a subb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xdoneanb done_a doneb_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xdoneapa done_a_s subb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pair at twice the width
+xdoneapb done_a doneb_a done_a_s vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pair at twice the width
+xdischana discharge_a subb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xdischanb discharge_a done_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xdischapa discharge_a_s subb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pair at twice the width
+xdischapb discharge_a done_a discharge_a_s vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pair at twice the width
+
+* Ramp b, phase 2
+xfeedb rb subb feed vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ switch only, the charger sets the current
+xdrainb rb discharge_b sink vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch only, the sink sets the current
+xcrampb rb vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ about 0.17 pF, sets only the swing, small enough for the first discharge after power-up
+xtripb trip_b rb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ detector, its threshold drops out of t_e
+xtriploadb trip_b pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ detector load, a quarter of the sink's current
+xdonebbna doneb_b trip_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xdonebbnb doneb_b done_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xdonebbpa doneb_b_s trip_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pair at twice the width
+xdonebbpb doneb_b done_b doneb_b_s vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pair at twice the width
+xdonebna done_b sub vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xdonebnb done_b doneb_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xdonebpa done_b_s sub vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pair at twice the width
+xdonebpb done_b doneb_b done_b_s vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pair at twice the width
+xdischbna discharge_b sub vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xdischbnb discharge_b done_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xdischbpa discharge_b_s sub vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pair at twice the width
+xdischbpb discharge_b done_b discharge_b_s vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pair at twice the width
 
 * Estimation detector
-* The estimation subphase lasts while both ramps are high, and always with cls_off.
-xdetna estb ra det_s vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ long channel keeps the slow ramp's crossover current small, LVT for the cold corner
-xdetnb det_s rb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ long channel keeps the slow ramp's crossover current small, LVT for the cold corner
+* The estimation subphase lasts while either ramp discharges, and always with cls_off.
+xdetna estb discharge_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xdetnb estb discharge_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xdetnc estb cls_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xdetpa estb ra det_t vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel keeps the slow ramp's crossover current small, LVT for the cold corner
-xdetpb estb rb det_t vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel keeps the slow ramp's crossover current small, LVT for the cold corner
-xdetpc det_t cls_off vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ wide, so the ramp devices set the detector's threshold
+xdetpa det_s discharge_a vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ series triple at three times the width
+xdetpb det_t discharge_b det_s vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ series triple at three times the width
+xdetpc estb cls_off det_t vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ series triple at three times the width
 xestn est estb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ squares the detector output for the select latch
 xestp est estb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ squares the detector output for the select latch
 
@@ -168,6 +230,8 @@ cw_tstb tstb vss 20f $ wire estimate
 cw_cmp cmp vss 10f $ wire estimate
 cw_ra ra vss 3f $ wire estimate
 cw_rb rb vss 3f $ wire estimate
+cw_sub sub vss 3f $ wire estimate
+cw_subb subb vss 3f $ wire estimate
 cw_ckb ckb vss 3f $ wire estimate
 cw_est est vss 3f $ wire estimate
 cw_z1 z1 vss 3f $ wire estimate
