@@ -1,16 +1,17 @@
 * Ideal phase sources
 
 * Time every corner alike, at the edges that leave the integrators the least room.
-* The gap is the clock generator's widest at the sign-off corners (4.34 ns at ff_hot), which
-* takes the most from both phases, and the bottom-plate delay its longest (1.71 ns at
-* ss_cold), which leaves the least margin before the other phase rises. t_e is its longest
-* (94.8 ns at ss_cold), because that shortens the level-shift subphase. At tt, t_e of 96.8 ns
-* read 3.2 dB (schematic) and 5.5 dB (extracted) less integrator gain than 73.8 ns.
-.param gap=4.34n bottom=1.71n te=94.8n edge=0.2n
+* The figures are the clock generator bench's at the sign-off corners on commit 9e00103.
+* The gap is its widest (4.46 ns at ff_hot), which takes the most from both phases, and the
+* bottom-plate delay its longest (1.81 ns at ss_cold), which leaves the least margin before
+* the other phase rises. t_e is its longest (83.8 ns at ff_hot), because that shortens the
+* level-shift subphase. At tt, t_e of 96.8 ns read 3.2 dB (schematic) and 5.5 dB (extracted)
+* less integrator gain than 73.8 ns.
+.param gap=4.46n bottom=1.81n te=83.8n edge=0.2n
 
-* Offsets from the clock edge of the clock generator at tt: the phase falls after 0.75 ns,
-* ser after 2.62 ns and trk rises after 3.28 ns.
-.param phase_start={(ramp+0.25)*period} phase_fall=0.75n ser_fall=2.62n trk_rise=3.28n
+* Offsets from the clock's mid-point at the later of its two edges, at tt on the same commit:
+* the phase falls after 0.73 ns, ser after 1.61 ns and trk rises after 2.28 ns.
+.param phase_start={(ramp+0.25)*period} phase_fall=0.73n ser_fall=1.61n trk_rise=2.28n
 .param t1={phase_start+phase_fall} t2={phase_start+period/2+phase_fall}
 
 * Phase 2 holds still through the supply ramp, and the pattern repeats from phase_start.
