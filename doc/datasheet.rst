@@ -59,7 +59,7 @@ Blocks
    * - Comparator
      - StrongARM latch with buffered outputs into a NAND SR latch, whose output is sampled while p1 is high onto the node that drives the DAC selects and dout
    * - Clock generator
-     - Non-overlapping phases, each started by a current-starved NAND of the clock and the other phase's bottom-plate copy, bottom-plate copies, two subphase ramps on one current source and one detector for the estimation subphase of both phases, cls_off, DAC and DC-test decoding from the held decision, and the comparator clock (99 transistors)
+     - Non-overlapping phases, each started by a current-starved NAND of the clock and the other phase's bottom-plate copy, bottom-plate copies, two subphase ramps that share one steered charger and one steered sink and time the estimation subphase of each phase by charge balance, cls_off, DAC and DC-test decoding from the held decision, and the comparator clock (145 transistors)
 
 Performance
 -----------

@@ -197,7 +197,46 @@ CLS fault on the drawn integrator
    The planted CLS fault first patched the schematic alone. With both configurations simulating the extraction, such a patch reaches no simulation, and in the drawn integrator's configuration LVS would catch it before the integrator bench. The fault now drives the tracking switch's NMOS from the level-shift subphase in the schematic and in the layout script alike, so LVS matches, and its copy builds ``make extract`` again. The integrator bench read 47.8 dB at tt with it.
 
 Estimation subphase at the low-supply fast crossing
-   ``make crossings`` on commit c3648af met 74 of the 75 block rows at the five corners outside CI. The miss is ``clockgen_estimation`` at ff, 1.62 V and 85 C, where t_e is 67.4 ns against the row's 70 to 100 ns. t_e is a ramp capacitor discharged by a mirrored current down to the detector's threshold, which follows the supply, so it spans 67 to 96 ns over the eight corners, so the ratio of its longest to its shortest (1.43) equals the window's. One attempt was run: both ramp capacitors 4 % larger (``signoff sim ... clockgen`` at the three sign-off corners and ``signoff sim scripts/crossings.toml clockgen`` at the five crossings, on a copy of commit 9f6720a). t_e then spanned 69.7 ns (ff, 1.62 V, 85 C, still under 70 ns) to 99.5 ns (ff, 1.98 V, 85 C, passives high), so no capacitor value fits both ends, and the change was not kept. The integrator bench at that corner reads 71.4 dB with t_e at 67.4 ns, the same as at 96.8 ns, so the integrator is not harmed. A delay whose threshold or current follows the supply, which would narrow the spread, has not been designed, no other attempt has been made, and the case is listed in ``signoff/pending``.
+   ``make crossings`` on commit c3648af met 74 of the 75 block rows at the five corners outside CI. The miss was ``clockgen_estimation`` at ff, 1.62 V and 85 C, where t_e was 67.4 ns against the row's 70 to 100 ns. t_e was a ramp capacitor discharged by a mirrored current down to the detector's threshold, which follows the supply, so it spanned 67 to 96 ns over the eight corners, and the ratio of its longest to its shortest (1.43) equalled the window's. The capacitor corner alone moved it by a factor of 1.29 (73.4 ns at ff_hot against 94.6 ns at ff, 1.98 V and 85 C with the passives high). One attempt was run: both ramp capacitors 4 % larger (``signoff sim ... clockgen`` at the three sign-off corners and ``signoff sim scripts/crossings.toml clockgen`` at the five crossings, on a copy of commit 9f6720a). t_e then spanned 69.7 ns (ff, 1.62 V, 85 C, still under 70 ns) to 99.5 ns (ff, 1.98 V, 85 C, passives high), so no capacitor value fits both ends, and the change was not kept. The integrator bench at that corner read 71.4 dB with t_e at 67.4 ns, the same as at 96.8 ns.
+
+   The delay is now timed by charge balance. Each ramp is charged by a mirrored current through the other phase and discharged by a current 2.5 times larger from its own phase edge, until it falls back through its detector's threshold and a latch stops the sink. Every discharge ends at the same level, so t_e is 2/5 of the other phase whatever the supply, the capacitor, the threshold and the detector's delay. It follows the clock's period and duty cycle instead, and the benches' clock has a 50 % duty cycle. The table gives t_e in both phases from ``signoff sim signoff/jasclsdelta.toml clockgen`` at the sign-off corners and ``signoff sim scripts/crossings.toml clockgen --samples 0`` at the crossings, on commit fba34ec (ramp to a threshold) and on commit 9e00103 (charge balance).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - t_e, ramp to a threshold
+        - t_e, charge balance
+      * - tt
+        - 83.2, 84.9 ns
+        - 81.1, 82.7 ns
+      * - ss_cold
+        - 92.4, 94.8 ns
+        - 81.0, 82.3 ns
+      * - ff_hot
+        - 73.4, 74.4 ns
+        - 82.1, 83.8 ns
+      * - ss, 1.62 V, 85 C
+        - 76.3, 77.2 ns
+        - 82.0, 83.7 ns
+      * - ff, 1.62 V, 85 C
+        - 67.4, 67.9 ns
+        - 80.7, 82.0 ns
+      * - ff, 1.98 V, -40 C
+        - 88.8, 92.4 ns
+        - 80.0, 81.7 ns
+      * - ss, 1.62 V, -40 C, passives low
+        - 73.0, 73.0 ns
+        - 81.2, 82.5 ns
+      * - ff, 1.98 V, 85 C, passives high
+        - 94.6, 95.8 ns
+        - 81.5, 85.0 ns
+
+   Three effects were met on the way. The kit's models are binned by width, and a 7 um diode mirrored 1.5 times the expected current into a 1.5 um output, so every mirror device of the delay is one of two repeated units. A charger that was switched off between its phases read 85 ns at ff_hot against 77 ns at ss_cold, because its channel charge spilled onto the ramp at each edge, so the charger and the sink are steered and never stop. Two NMOS gates added to ibias lengthened the gap at tt from 3.40 and 3.61 ns to 3.74 and 3.71 ns, so the delay takes one small leg from ibias and feeds its sink from a diode of its own. The gap and the bottom-plate delay still grew by up to 0.6 ns (widest gap 4.46 ns at ff_hot against 4.34 ns, and 5.28 ns at ff, 1.98 V and 85 C with the passives high against 4.83 ns), because the old ramp's sink kicked ibias up at each phase edge, which sped up the starved gap stage. Every clock generator row is met at all eight corners.
+
+   After power-up a ramp can start at vdd, and its first discharge can then fill a whole phase. A run at tt with reltol=1e-5 and a 0.05 ns step limit read 102 ns in the first cycle and settled values from the second on (82.58 and 81.11 ns, against 82.70 and 81.08 ns with the bench's settings). After a stop the detector output stays high until the ramp climbs back in the other phase, at least 106 ns ahead of the ramp's next phase edge at all eight corners. With mismatch on (ten fixed seeds at tt, schematic, run outside signoff) t_e spread over 77.2 to 88.3 ns (3.2 % standard deviation), against 76.9 to 92.7 ns (5.2 %) with the old delay. The clock generator bench draws 15.6 uA at tt against 14.0 uA before (cycle 2, the 5 uA bias included).
+
+   ``benches/phases.spice`` now takes the widest gap (4.46 ns), the longest bottom-plate delay (1.81 ns) and the longest t_e (83.8 ns) at the sign-off corners, with the new edge offsets at tt. The integrator bench at tt read 81.135 dB and a 0.0405 mV sample error with them, against 81.161 dB and 0.042 mV with the old timing. The ``dc_test`` bench at tt counted 768 with a 4.55 mV common-mode error, no unstable cycle and 227 CPU-seconds. Two copies of its deck with the supply current averaged, one with each clock generator and run side by side outside signoff, read 324.2 and 326.7 uA for the whole modulator over the counted cycles, 4.62 and 4.55 mV of common-mode error, and 193 and 221 CPU-seconds. The 145 transistors of the new clock generator (99 before) and its slow ramps thus cost about 15 % more CPU time in a modulator bench, which has not been checked against the CI budget.
 
 Integrator layout
 -----------------
