@@ -236,7 +236,7 @@ Estimation subphase at the low-supply fast crossing
 
    After power-up a ramp can start at vdd, and its first discharge can then fill a whole phase. A run at tt with reltol=1e-5 and a 0.05 ns step limit read 102 ns in the first cycle and settled values from the second on (82.58 and 81.11 ns, against 82.70 and 81.08 ns with the bench's settings). After a stop the detector output stays high until the ramp climbs back in the other phase, at least 106 ns ahead of the ramp's next phase edge at all eight corners. With mismatch on (ten fixed seeds at tt, schematic, run outside signoff) t_e spread over 77.2 to 88.3 ns (3.2 % standard deviation), against 76.9 to 92.7 ns (5.2 %) with the old delay. The clock generator bench draws 15.6 uA at tt against 14.0 uA before (cycle 2, the 5 uA bias included).
 
-   ``benches/phases.spice`` now takes the widest gap (4.46 ns), the longest bottom-plate delay (1.81 ns) and the longest t_e (83.8 ns) at the sign-off corners, with the new edge offsets at tt. The integrator bench at tt read 81.135 dB and a 0.0405 mV sample error with them, against 81.161 dB and 0.042 mV with the old timing. The ``dc_test`` bench at tt counted 768 with a 4.55 mV common-mode error, no unstable cycle and 227 CPU-seconds. Two copies of its deck with the supply current averaged, one with each clock generator and run side by side outside signoff, read 324.2 and 326.7 uA for the whole modulator over the counted cycles, 4.62 and 4.55 mV of common-mode error, and 193 and 221 CPU-seconds. The 145 transistors of the new clock generator (99 before) and its slow ramps thus cost about 15 % more CPU time in a modulator bench, which has not been checked against the CI budget.
+   ``benches/phases.spice`` now takes the widest gap (4.46 ns), the longest bottom-plate delay (1.81 ns) and the longest t_e (83.8 ns) at the sign-off corners, with the new edge offsets at tt. The integrator bench at tt read 81.135 dB and a 0.0405 mV sample error with them, against 81.161 dB and 0.042 mV with the old timing. The ``dc_test`` bench at tt counted 768 with a 4.55 mV common-mode error, no unstable cycle and 227 CPU-seconds. Two copies of its deck with the supply current averaged, one with each clock generator and run side by side outside signoff, read 324.2 and 326.7 uA for the whole modulator over the counted cycles, 4.62 and 4.55 mV of common-mode error, and 193 and 221 CPU-seconds. The 145 transistors of the new clock generator (99 before) and its slow ramps thus cost about 15 % more CPU time in a modulator bench, which has not been checked against the CI budget. The OTA loop bench, whose start-up run uses the clock generator, read 3, 6 and 6 start-up cycles at tt, ss_cold and ff_hot (2, 6 and 6 in the CI run of commit 338cec0), and the resonator bench read g = 1/576 at tt and 1/517 at ss_cold with the new ideal phases, as before.
 
 Integrator layout
 -----------------
