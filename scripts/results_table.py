@@ -1,0 +1,191 @@
+#!/usr/bin/env python3
+# Results table of the datasheet from a sign-off run
+
+import argparse
+import csv
+import os
+import re
+import sys
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CONFIGS = ["signoff/jasclsdelta.limits.toml", "signoff/jasclsdelta.toml"]
+RUNS = "build/signoff/jasclsdelta"
+DRAWN_RUNS = "build/signoff/integrator"
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*) = (-?[0-9.eE+-]+)\s*$")
+
+# where each bench's figures come from
+SOURCES = {
+    "integrator": "extracted",
+    "resonator": "extracted",
+    "ota_loop": "schematic",
+    "comparator": "schematic",
+    "clockgen": "schematic",
+    "modulator_dc": "modulator",
+    "dc_test": "modulator",
+    "model": "model",
+    "counter": "RTL",
+    "flow": "flow",
+}
+
+# figures that no row holds but the datasheet reports: bench, figure, words, unit, digits
+REPORTED = [
+    ("integrator", "gain_cls_off_db", "Integrator gain, CLS off", "dB", 1),
+    ("modulator_dc", "offset_pct", "Modulator offset, untrimmed", "% FS", 3),
+    ("model", "noise_in_band_v2", "Input-referred circuit noise in band, estimate from .noise", "V^2", 3),
+    ("model", "ideal_sndr_db", "SNDR of the ideal loop with the same g, -6 dBFS", "dB", 2),
+    ("model", "full_scale_dbfs", "Largest level that the loop follows", "dBFS", 0),
+    ("model", "transistor_dc_gain", "DC gain, transistors, in the model bench", "", 5),
+    ("model", "model_dc_gain", "DC gain, model replay", "", 5),
+    ("model", "block_g", "Resonator coefficient g taken by the model", "", 6),
+    ("model", "block_swing", "Integrator swing limit taken by the model", "V", 3),
+]
+
+
+def say(message):
+    print(f"results_table: {message}", flush=True)
+
+
+def rows():
+    """Every row of both configuration files, in order."""
+    found = []
+    for path in CONFIGS:
+        with open(os.path.join(ROOT, path), "rb") as handle:
+            found += tomllib.load(handle).get("spec", [])
+    return found
+
+
+def values(folder):
+    """Row values of a run: {row: [(where, value, unit)]}."""
+    path = os.path.join(ROOT, folder, "spec", "values.csv")
+    if not os.path.exists(path):
+        raise SystemExit(f"results_table: error: {path} is missing; run make check first")
+    table = {}
+    with open(path) as handle:
+        for record in csv.DictReader(handle):
+            table.setdefault(record["row"], []).append((record["where"], float(record["value"]), record["unit"]))
+    return table
+
+
+def bench_figures(folder, bench, corner):
+    """Figures that one bench run printed, deck or command, post script included."""
+    figures = {}
+    run = os.path.join(ROOT, folder, "spec", bench, corner)
+    for name in ("run.log", "command.log", "post.log"):
+        path = os.path.join(run, name)
+        if os.path.exists(path):
+            for line in open(path, errors="replace"):
+                match = FIGURE.match(line)
+                if match:
+                    figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def number(value, digits=4):
+    if value == 0 or 1e-3 <= abs(value) < 1e5:
+        return f"{value:.{digits}g}" if digits > 0 else f"{value:.0f}"
+    return f"{value:.3g}"
+
+
+def fixed(value, digits):
+    if value != 0 and abs(value) < 1e-3:
+        return f"{value:.{max(digits, 2)}e}"
+    return f"{value:.{digits}f}"
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f">= {row['min']:g}")
+    if "max" in row:
+        parts.append(f"<= {row['max']:g}")
+    text = " and ".join(parts)
+    if row.get("stretch"):
+        text += " (stretch)"
+    return text
+
+
+def cell(entries, corner):
+    """The value at a corner, or the range of its mismatch samples."""
+    nominal = [value for where, value, _ in entries if where == corner]
+    samples = [value for where, value, _ in entries if where.startswith(corner + " sample")]
+    parts = []
+    if nominal:
+        parts.append(", ".join(number(value) for value in nominal))
+    if samples:
+        low, high = min(samples), max(samples)
+        parts.append(f"samples {number(low)} to {number(high)}" if low != high else f"samples {number(low)}")
+    return "; ".join(parts)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Write doc/results.rst from the last make check")
+    parser.add_argument("--out", default=os.path.join(ROOT, "doc", "results.rst"))
+    parser.add_argument("--runs", default=ROOT, help="the project folder whose build/ holds the run")
+    parser.add_argument("--run", required=True, help="the run that made the figures, for example '.ci/run of commit abc1234'")
+    options = parser.parse_args()
+
+    global RUNS, DRAWN_RUNS
+    RUNS, DRAWN_RUNS = os.path.join(options.runs, RUNS), os.path.join(options.runs, DRAWN_RUNS)
+    say(f"reading {RUNS} and {DRAWN_RUNS}")
+    table = values(RUNS)
+    drawn = values(DRAWN_RUNS)
+    lines = [
+        ".. Generated by scripts/results_table.py from a sign-off run (make check); rerun it to change this file.",
+        "",
+        f"Every figure below comes from the {options.run}. Source names what was simulated: *extracted* is the",
+        "drawn integrator from its capacitance extraction, *schematic* the block's SPICE netlist with its wire",
+        "estimates, *modulator* the whole modulator on transistors (both integrators extracted, the other blocks",
+        "on the schematic), *model* the real-number model with its parameters from block runs at the same",
+        "corner, *RTL* the counter in Icarus and *flow* the stock OpenROAD flow. Several values in one cell are",
+        "the two phases or edges that a row holds together.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "   :widths: 30 12 10 16 16 16",
+        "",
+        "   * - Row",
+        "     - Limit",
+        "     - Source",
+    ] + [f"     - {corner}" for corner in CORNERS]
+    for row in rows():
+        bench = row["figure"].split(".")[0]
+        entries = table.get(row["name"], [])
+        if not entries:
+            say(f"row {row['name']}: no value in the run")
+        unit = next((entry[2] for entry in entries if entry[2]), row.get("unit", ""))
+        lines += [f"   * - {row.get('about', row['name'])} (``{row['name']}``)",
+                  f"     - {limit_text(row)} {unit}".rstrip(),
+                  f"     - {SOURCES.get(bench, bench)}"]
+        lines += [f"     - {cell(entries, corner) or '-'}" for corner in CORNERS]
+    for row, entries in drawn.items():
+        lines += [f"   * - {row} in the drawn integrator's own configuration (``integrator``)",
+                  "     - as above", "     - extracted"]
+        lines += [f"     - {cell(entries, corner) or '-'}" for corner in CORNERS]
+
+    # reported figures
+    lines += ["", "Figures that are reported and bound by no row:", "", ".. list-table::", "   :header-rows: 1",
+              "   :widths: 40 10 16 16 16", "", "   * - Figure", "     - Source"]
+    lines += [f"     - {corner}" for corner in CORNERS]
+    for bench, name, words, unit, digits in REPORTED:
+        cells = []
+        for corner in CORNERS:
+            value = bench_figures(RUNS, bench, corner).get(name)
+            samples = [bench_figures(RUNS, bench, f"{corner}_sample_{index}").get(name) for index in (1, 2, 3)]
+            samples = [sample for sample in samples if sample is not None]
+            parts = [fixed(value, digits)] if value is not None else []
+            if samples:
+                parts.append("samples " + ", ".join(fixed(sample, digits) for sample in samples))
+            cells.append(f"{'; '.join(parts)} {unit}".strip() if parts else "-")
+        lines += [f"   * - {words} (``{bench}.{name}``)", f"     - {SOURCES[bench]}"]
+        lines += [f"     - {text}" for text in cells]
+
+    with open(options.out, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    say(f"wrote {options.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
