@@ -4,7 +4,8 @@
 * Sampling capacitor
 xcsa top half_a sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pF unit, two halves for the DC test
 xcsb top half_b sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pF unit, two halves for the DC test
-xcg top tap sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 $ minimum MIM, about 3.1 fF against 2 pF
+xcg_top top mid sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ two in series halve Cg, 1.2 um for g near 1/1000 with the load on mid
+xcg_tap tap mid sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ shares its bottom plate (mid) with xcg_top
 
 * Top-plate switches
 xstop_n top p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ settles 1 pF in phase 1 at ss_cold
@@ -33,10 +34,12 @@ xsres_n tap p1d res vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0
 xsres_p tap p1db res vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xsgnd_n tap p2d vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 3 fF load
 xsgnd_p tap p2db vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xsmid_p mid p1b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, gives mid a DC path and resets it with the top plate
 
 * Wire loads
 cw_top top vss 5f $ wire estimate
 cw_half_a half_a vss 3f $ wire estimate
 cw_half_b half_b vss 3f $ wire estimate
 cw_tap tap vss 1f $ wire estimate
+cw_mid mid vss 3f $ wire estimate
 .ends sampling_branch

@@ -525,11 +525,14 @@ def build():
              tg(2, 4, "hb", "inp", "smp", "smpb"), tg(2, 4, "hb", "levelb", "tst", "tstb"),
              tg(2, 4, "hb", "dpref", "dp", "dpb"), tg(2, 4, "hb", "dnref", "dn", "dnb")]
     pack_both([sw1_n, sw1_p], 6.0, [dict(zip((sw1_n, sw1_p), slot)) for slot in slots])
+
+    # reset switch of Cg's middle node, ahead of the others where the row has room
+    pack_both([sw1_p], 3.2, [{sw1_p: lambda nets: switch("p", 0.42, 0.35, cg_mid(nets), "p1b", "vcm")}])
     channel_sw1 = Channel(sw1_n.channel_edge() + 0.2, [
         ("p1",), ("p2",), ("smp",), ("tst",), ("dp",), ("dn",), ("p1d",), ("p2d",),
         ("vcm",), ("vrefp",), ("vrefn",), ("sumn", "sump"), ("top_p", "top_n"), ("half_a_p", "half_a_n"),
         ("half_b_p", "half_b_n"), ("tap_p", "tap_n"), ("inp", "inn"), ("resp", "resn"),
-        ("p1b",), ("p2b",), ("smpb",), ("tstb",), ("dpb",), ("dnb",), ("p1db",), ("p2db",)])
+        ("p1b",), ("p2b",), ("smpb",), ("tstb",), ("dpb",), ("dnb",), ("p1db",), ("p2db",), ("mid_p", "mid_n")])
     sw1_p.base = snap(channel_sw1.top + 0.2 + sw1_p.edge())
 
     # rows and their channels
@@ -581,6 +584,10 @@ def side_x(x, side):
     return x if side == "p" else mirrored(x)
 
 
+def cg_mid(nets):
+    return nets["tap"].replace("tap", "mid")
+
+
 def capacitors(parts):
     pen = parts["pen"]
     channel_ota, channel_sw2, channel_sw1 = parts["channels"]
@@ -603,15 +610,28 @@ def capacitors(parts):
             riser(pen, top_net, lift, 10.2, channel_ota)
 
     # Cg beside each side's Cs, under the Cs row
+    # Cg is two MIMs in series on one met3 bottom plate, the node between them. The tap side is
+    # then a top plate, so it goes down to its track on met4.
     y_cg = snap(sw1_p.base + 1.7 + 1.3)
+    size = 1.2
+    half = size / 2
     for side in "pn":
         nets = SIDES[side]
-        x0 = side_x(ARRAY_X + 0.5, side) - (1.1 if side == "n" else 0.0)
-        mim(pen, x0, y_cg, 1.1, 1.1, nets["top"], nets["tap"])
-        via3_field(pen, x0 + 0.35, y_cg + 0.35, x0 + 0.75, y_cg + 0.75, nets["top"])
+        mid = cg_mid(nets)
+        x0 = side_x(ARRAY_X + 0.5, side) - (size if side == "n" else 0.0)
+        x1 = side_x(ARRAY_X + 0.5 + size + 0.9, side) - (size if side == "n" else 0.0)
+        mim(pen, x0, y_cg, size, size, nets["top"], mid)
+        mim(pen, x1, y_cg, size, size, nets["tap"], mid)
+        pen.rect("met3", min(x0, x1) + size, y_cg - 0.14, max(x0, x1), y_cg + size + 0.14, mid)
+        riser(pen, mid, snap((x0 + x1 + size) / 2), y_cg, channel_sw1)
+
+        # top plates
+        for x, net in ((x0, nets["top"]), (x1, nets["tap"])):
+            via3_field(pen, x + half - 0.2, y_cg + half - 0.2, x + half + 0.2, y_cg + half + 0.2, net)
         xv = side_x(VERTICAL_M4["top"], side)
-        pen.rect("met4", min(xv, x0 + 0.55) - 0.3, y_cg + 0.25, max(xv, x0 + 0.55) + 0.3, y_cg + 0.85, nets["top"])
-        riser(pen, nets["tap"], x0 + 0.55, y_cg, channel_sw1)
+        pen.rect("met4", min(xv, x0 + half) - 0.3, y_cg + half - 0.3, max(xv, x0 + half) + 0.3, y_cg + half + 0.3,
+                 nets["top"])
+        drop(pen, nets["tap"], x1 + half, y_cg + half + 0.2, channel_sw1)
 
     # unit rows
     y = y_cg + 1.1 + 0.14 + 1.2
