@@ -1,7 +1,7 @@
 jasclsdelta datasheet
 =====================
 
-jasclsdelta is a second-order, single-bit, fully differential switched-capacitor delta-sigma modulator for SKY130. Two cascaded integrators with feedback (CIFB) sample on 1 pF and integrate on 2 pF, so each coefficient is 0.5. A resonator capacitor of one minimum MIM (about 3.1 fF) feeds the second integrator's output back into the first, which moves the noise-transfer zeros into the 20 kHz band. The loop runs at 2.56 MHz (OSR 64) from 1.62 to 1.98 V and -40 to 85 C.
+jasclsdelta is a second-order, single-bit, fully differential switched-capacitor delta-sigma modulator for SKY130. Two cascaded integrators with feedback (CIFB) sample on 1 pF and integrate on 2 pF, so each coefficient is 0.5. A resonator capacitor of two 1.2 um MIMs in series (about 1.8 fF) feeds the second integrator's output back into the first, which moves the noise-transfer zeros into the 20 kHz band. The loop runs at 2.56 MHz (OSR 64) from 1.62 to 1.98 V and -40 to 85 C.
 
 Each integrator splits both clock phases into an estimation subphase and a level-shift subphase (correlated level shifting). In the estimation subphase the OTA drives the output directly while a 2 pF CLS capacitor tracks it. In the level-shift subphase that capacitor sits in series with the OTA output, so the OTA finishes the settling with its output near mid-supply, where its gain is highest. This makes a 41 dB folded-cascode OTA behave as an integrator with a pole error near 70 dB.
 
@@ -139,7 +139,7 @@ The DC gain error is read through a sinc2 estimator whose step is 0.062 % here, 
 Layout
 ------
 
-The first integrator is drawn by ``layout/integrator.py`` (``make gds``) and is 81.5 x 193.7 um (15,785 um2). Its capacitor array holds the Cs halves, Cf and C_LS of both sides as 20 units of cap_mim_m3_1 in 4 columns and 5 rows, one kind a row, with both sides of each row on one centroid. Cg sits beside its side's Cs row, and the OTA input pair is interdigitated. The layout passes the kit's KLayout DRC deck and Magic's full rules, matches its netlist without wire estimates in LVS, and is simulated from Magic's capacitance extraction with the fingers of each transistor merged (``make extract``). Both integrators of the modulator are simulated as this drawn cell. The other blocks are not drawn yet.
+The first integrator is drawn by ``layout/integrator.py`` (``make gds``) and is 81.5 x 194.3 um (15,834 um2). Its capacitor array holds the Cs halves, Cf and C_LS of both sides as 20 units of cap_mim_m3_1 in 4 columns and 5 rows, one kind a row, with both sides of each row on one centroid. Cg sits beside its side's Cs row, and the OTA input pair is interdigitated. The layout passes the kit's KLayout DRC deck and Magic's full rules, matches its netlist without wire estimates in LVS, and is simulated from Magic's capacitance extraction with the fingers of each transistor merged (``make extract``). Both integrators of the modulator are simulated as this drawn cell. The other blocks are not drawn yet.
 
 .. image:: integrator_layout.png
    :width: 40%

@@ -193,6 +193,39 @@ Integrator benches on the drawn cell alone
 Resonator coefficient after the clock generator's rebuild
    With the rebuilt clock generator the resonator bench read g = 1/550 at ss_cold on the schematic, against 1/631 with the old one, and the ideal phases give the same (1/560). Neither the edge rate (0.5 ns) nor the gap (3.85 ns) of the ideal phases moved it. A likely cause is the channel charge of the minimum Cg switches, which follows the resonator input and depends on the edges at the fall of p1d, but this has not been measured. On the extraction g is 1/576, 1/517 and 1/642 at tt, ss_cold and ff_hot, inside the window of 1/1300 to 1/500 but within 4 % of its upper end at ss_cold.
 
+Resonator capacitor halved
+   With one minimum MIM for Cg, g sat between 1/642 and 1/517. In the loop model that value left the dynamic range up to 1 dB short of its row at ss_cold and ff_hot, while a g near 1/1000 lowers the in-band quantization floor at -60 dBFS by about 1 dB at every corner. Those model figures were not rerun with the new circuit.
+
+   Cg is now two MIMs in series, ``xcg_top`` from the top plate to a node ``mid`` and ``xcg_tap`` from ``tap`` to ``mid``. Both sit on one met3 bottom plate, which is ``mid``, so the tap side is a top plate and goes down to its track on metal 4. With ``mid`` left floating, ngspice found no operating point (gmin and source stepping both failed on ``mid``) and fell back to a transient one, which the benches with latches must not depend on. A minimum PMOS (``xsmid_p``, gate p1b) therefore resets ``mid`` to vcm in phase 1, together with the top plate. The charge that Cg delivers in phase 2 is the same as with ``mid`` floating, because only the change of the tap voltage crosses the pair. The switch sits at the outer end of the sampling switches' PMOS row, and its wiring loads ``mid`` with about 3.3 fF to nets other than top and tap in the extraction. That load lowered g by a further 16 % at tt, and each MIM was enlarged from 1.1 to 1.2 um to make up for it. The cell is 0.6 um taller for the extra channel track.
+
+   You can repeat each figure with ``make extract`` and ``signoff sim signoff/jasclsdelta.toml resonator --corner CORNER``. Each run took 41 to 50 CPU-seconds.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Cg
+        - tt
+        - ss_cold
+        - ff_hot
+      * - One MIM of 1.1 um (before)
+        - 1/576
+        - 1/517
+        - 1/642
+      * - Two MIMs of 1.1 um, ``mid`` floating
+        - 1/960
+        - 1/894
+        - 1/1026
+      * - Two MIMs of 1.1 um, ``mid`` reset
+        - 1/1137
+        - not run
+        - 1/1222
+      * - Two MIMs of 1.2 um, ``mid`` reset (used)
+        - 1/1022
+        - 1/937
+        - 1/1106
+
+   The integrator bench at tt (``signoff sim signoff/jasclsdelta.toml integrator --corner tt``) read a gain of 81.17 dB and a sample error of 0.043 mV with the new Cg, against 81.16 dB and 0.042 mV before it. With the resonator-phase fault applied to a copy of the new circuit, ``make extract`` passed and the resonator bench read g = -1/1031 at tt.
+
 CLS fault on the drawn integrator
    The planted CLS fault first patched the schematic alone. With both configurations simulating the extraction, such a patch reaches no simulation, and in the drawn integrator's configuration LVS would catch it before the integrator bench. The fault now drives the tracking switch's NMOS from the level-shift subphase in the schematic and in the layout script alike, so LVS matches, and its copy builds ``make extract`` again. The integrator bench read 47.8 dB at tt with it.
 
@@ -231,7 +264,7 @@ Fingers in the extraction
    The kit scales its process-corner threshold shift by the whole width, not the finger's, so at the outer corners a merged device is not exactly its fingers. In a DC check of 16 fingers of 8 um against one device of 128 um (pfet_01v8_lvt, l=0.5 um, 0.9 V from source to gate and to drain), the drain current with nf=16 agreed to 6 digits at tt and differed by 0.55 % at ss and 0.33 % at ff. Without nf it differed by 1.4 %, 0.33 % and 2.2 % at tt, ss and ff. The bench has not been compared at ss_cold and ff_hot.
 
 Area over the plan
-   The capacitor array is 4 columns by 5 rows of units, one kind a row (Cs, C_LS, C_LS, Cf, Cf), with both sides of each row on one centroid and the same number of edge units, and no dummies. The cell is 81.5 x 193.7 um (15,785 um2), over the plan's 0.1 x 0.1 mm and about 10 % over the restated 0.12 x 0.12 mm. Moving the CMFB capacitors from below the OTA into the empty middle of the feedback-switch rows would save about 11 um of height. This has not been drawn.
+   The capacitor array is 4 columns by 5 rows of units, one kind a row (Cs, C_LS, C_LS, Cf, Cf), with both sides of each row on one centroid and the same number of edge units, and no dummies. The cell is 81.5 x 194.3 um (15,834 um2), over the plan's 0.1 x 0.1 mm and about 10 % over the restated 0.12 x 0.12 mm. Moving the CMFB capacitors from below the OTA into the empty middle of the feedback-switch rows would save about 11 um of height. This has not been drawn.
 
 Closed since the first cut
 --------------------------
