@@ -16,7 +16,7 @@ vdct dct_s 0 pwl(0 0 {ramp*period} 0 {ramp*period+1n} {vdd})
 * Solver settings
 * The same as the DC-gain bench, whose deck gives the reasons.
 .param max_step=3n
-.option klu method=gear trtol=25
+.option klu method=gear trtol=25 bypass=1
 .tran {period/8} {tstop} 0 {max_step}
 .control
 set wr_singlescale
