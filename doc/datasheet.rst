@@ -1,14 +1,22 @@
 jasclsdelta datasheet
 =====================
 
-jasclsdelta is a second-order, single-bit, fully differential switched-capacitor delta-sigma modulator for SKY130. Two cascaded integrators with feedback (CIFB) sample on 1 pF and integrate on 2 pF, so each coefficient is 0.5. A resonator capacitor of two 1.2 um MIMs in series (about 1.8 fF) feeds the second integrator's output back into the first, which moves the noise-transfer zeros into the 20 kHz band. The loop runs at 2.56 MHz (OSR 64) from 1.62 to 1.98 V and -40 to 85 C.
+jasclsdelta is a second-order, single-bit, fully differential switched-capacitor delta-sigma modulator for SKY130, the loop of an audio ADC. You feed it a differential signal and a 2.56 MHz clock, and it returns a bitstream whose average follows the input, with its quantization noise shaped out of the 20 kHz band (OSR 64). A decimation filter after it, which is not part of this IP, turns the bitstream into samples. It runs from 1.62 to 1.98 V and -40 to 85 C.
 
-Each integrator splits both clock phases into an estimation subphase and a level-shift subphase (correlated level shifting). In the estimation subphase the OTA drives the output directly while a 2 pF CLS capacitor tracks it. In the level-shift subphase that capacitor sits in series with the OTA output, so the OTA finishes the settling with its output near mid-supply, where its gain is highest. This makes a 41 dB folded-cascode OTA behave as an integrator with a pole error near 70 dB.
+Two cascaded integrators with feedback (CIFB) sample on 1 pF and integrate on 2 pF, so each coefficient is 0.5. A resonator capacitor Cg feeds the second integrator's output back into the first and moves the noise-transfer zeros into the band. In full-scale units (FS, 0.8 V differential) the loop is
 
-Every figure below names the run that made it and says whether it comes from the drawn integrator's extraction or from the schematic. Nothing here comes from the model, which is not built yet.
+.. code-block:: text
+
+    y1[n+1] = y1[n] + 0.5 (x[n] - v[n]) - g y2[n]
+    y2[n+1] = y2[n] + 0.5 (y1[n] - v[n])
+    v[n]    = sign(y2[n])
+
+Each integrator splits both clock phases into an estimation subphase and a level-shift subphase (correlated level shifting, CLS). In the estimation subphase the OTA drives the output directly while a 2 pF CLS capacitor tracks it. In the level-shift subphase that capacitor sits in series with the OTA output, so the OTA finishes the settling with its output near mid-supply, where its gain is highest. A folded-cascode OTA of about 41 dB then behaves as an integrator with a pole error near 80 dB. You can turn CLS off with ``cls_off`` to compare.
 
 Pins
 ----
+
+The modulator's pins are analog except ``clk``, ``cls_off``, ``dc_test`` and ``dout``, which swing from vss to vdd.
 
 .. list-table::
    :header-rows: 1
@@ -44,6 +52,110 @@ Pins
      - Supply
      - 1.62 to 1.98 V
 
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply vdd
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 85 C
+   * - Clock
+     - 2.56 MHz, 50 % duty cycle. The estimation subphase is timed as 2/5 of the other phase, so a duty cycle away from 50 % shortens one of them.
+   * - vcm, vrefp, vrefn
+     - vdd/2 and vdd/2 +/- 0.4 V, from low-impedance sources (the benches use 50 ohm)
+   * - ibias
+     - 10 uA into the pin
+   * - Input
+     - Common mode vcm, up to 0.8 V peak differential (0 dBFS); the benches drive it through 100 ohm a side
+   * - dout load
+     - 50 fF in the benches
+
+Using the DC test and the test counter
+--------------------------------------
+
+With ``dc_test`` high the first integrator samples its own references in place of the input, a +0.5 FS input at common mode vcm, so the bitstream holds 768 ones in 1,024 cycles when the loop, the DAC and the comparator work. The test counter (``rtl/test_counter.sv``) counts them for a production tester: it waits 64 cycles, counts the ones of the next 1,024 and latches an 11-bit code with ``done``. Its ports, timing and flow results are described in the test counter guide (``doc/test_counter.rst``). The transistor bench holds the sinc2-weighted share of ones times 1,024 between 760 and 776 at every corner, which is a reasonable window for the tester too.
+
+Performance
+-----------
+
+tt is 1.8 V and 27 C, ss_cold the slow process at 1.62 V and -40 C with resistors and capacitors high, and ff_hot the fast process at 1.98 V and 85 C with resistors and capacitors low. Rows with mismatch run three fixed-seed samples at each corner. The integrator benches drive the drawn integrator from ideal phase sources timed at the clock generator's widest gap, longest bottom-plate delay and longest estimation subphase, and load it with a second drawn integrator.
+
+.. include:: results.rst
+
+The SNDR row (76 dB at -6 dBFS) lies above what a second-order single-bit loop reaches at OSR 64. The ideal loop with the same resonator coefficient is printed beside the model's figure, and three attempts within the specified loop are recorded in the SNDR attempts note (``doc/sndr_attempts.rst``). The row stays open with its best figure, and the MASH second stage is the route past it. The stretch rows are printed and bind nothing.
+
+Definitions
+~~~~~~~~~~~
+
+DC gain
+   The difference of the sinc2-weighted bitstream means at +0.25 and -0.25 FS, over 160 cycles after 40 cycles of settling, divided by 0.5. The offset cancels in the difference. The estimator moves in steps of about 0.062 %, so one run's figure moves by a few steps with the solver settings.
+
+Offset
+   The average of the same two weighted means, untrimmed. It is reported and bound by no row.
+
+SNDR and HD3
+   A Hann-windowed FFT of 65,536 model cycles after 1,024 settling cycles, with a tone on the odd FFT bin nearest 1 kHz at -6 dBFS. Noise is summed from bin 3 to 20 kHz without the tone's bins, and HD3 is the third harmonic's bins against the tone's.
+
+Dynamic range
+   The power of a full-scale sine over the in-band noise with a -60 dBFS tone, averaged over four noise seeds and two tone bins (the two odd bins nearest 1 kHz). Full scale is 0 dBFS (0.32 V^2 differential) when the loop holds it, that is when its output tone lies within 0.5 dB of the input level, and otherwise the largest level from 0 to -6 dBFS that the loop holds. At 0 dBFS the second integrator reaches its output limit, which keeps the loop bounded, and the SNDR there is that of an overloaded loop.
+
+Noise
+   ngspice has no periodic noise analysis, so the circuit noise is an estimate. The model bench runs .noise on the first integrator frozen in the level-shift subphase of its integrating phase (OTA on the schematic, switches on), takes the noise across both feedback capacitors, whose charge the integrator keeps, and refers it to the input through the gain from the references. The part above 20 kHz is sampled once a cycle and folds into the band, the part in the band (mostly the OTA's flicker noise) lies there as it is, and the sampling capacitors' kT/C of phase 1 is added. The model draws white noise of the same in-band power from fixed seeds.
+
+The model
+~~~~~~~~~
+
+The real-number model (``model/modulator.sv``) updates both integrators once a clock with the loop above plus each integrator's pole error (taken at held states of 0.1 and 0.55 V per side and interpolated on the state), coefficient, output swing limit and input-referred noise, and the DC test input. The model bench takes every one of these from block runs at its own corner: a short transient of four drawn integrators (two decays for the first integrator's pole errors, one for the second's, a run to the output limit, a coefficient step and the resonator step that gives g with its sign) and the .noise run above. It then simulates the whole modulator on transistors through the DC-gain sequence, replays that sequence on the model from empty states, and prints both DC gains and their difference.
+
+Plots
+~~~~~
+
+The plots are made from the last sign-off run by ``make plots`` (model parameters of the model bench at tt, and the integrator bench at tt).
+
+.. image:: model_spectrum.png
+   :width: 60%
+
+Output spectrum of the model at -6 dBFS, tt.
+
+.. image:: model_sndr_level.png
+   :width: 60%
+
+SNDR of the model against input level, tt.
+
+.. image:: integrator_decay.png
+   :width: 60%
+
+Change of a held state of 1.1 V differential under zero net input, drawn integrator at tt, CLS on and off.
+
+Planted faults
+--------------
+
+Each planted fault is a patch that CI applies to a copy of the project, and the named row must fail on it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Row that catches it
+   * - ``cls_switch_subphase``
+     - The NMOS of a CLS tracking switch driven by the level-shift subphase, drawn and netlisted alike
+     - ``integrator_gain``
+   * - ``resonator_phase``
+     - The switches on the resonator capacitor's tap on the wrong phases, drawn and netlisted alike, so g turns negative in the model
+     - ``dynamic_range``
+   * - ``counter_window``
+     - A counting window of 1,023 cycles in the test counter
+     - ``counter_bench``
+   * - ``cf_unit_other_side`` (drawn integrator's configuration)
+     - One Cf unit of the array wired to the other side
+     - LVS
+
 Blocks
 ------
 
@@ -61,85 +173,10 @@ Blocks
    * - Clock generator
      - Non-overlapping phases, each started by a current-starved NAND of the clock and the other phase's bottom-plate copy, bottom-plate copies, two subphase ramps that share one steered charger and one steered sink and time the estimation subphase of each phase by charge balance, cls_off, DAC and DC-test decoding from the held decision, and the comparator clock (145 transistors)
 
-Performance
------------
-
-The table gives the figures of the ``.ci/run`` of commit 338cec0 at the three sign-off corners. tt is 1.8 V and 27 C, ss_cold the slow process at 1.62 V and -40 C with resistors and capacitors high, and ff_hot the fast process at 1.98 V and 85 C with resistors and capacitors low. "Extracted" figures come from the drawn integrator's extraction, driven by ideal phases at the clock generator's widest gap, longest bottom-plate delay and longest t_e, and loaded by a second drawn integrator. "Modulator" figures simulate both integrators from the extraction and the other blocks on the schematic.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_cold
-     - ff_hot
-   * - Integrator effective gain, CLS on, extracted
-     - 81.2 dB
-     - 79.1 dB
-     - 79.6 dB
-   * - Integrator gain, CLS off, extracted
-     - 45.4 dB
-     - 44.5 dB
-     - 45.2 dB
-   * - Change of the held output at the next stage's sampling instant, extracted
-     - 0.04 mV
-     - 0.06 mV
-     - 0.05 mV
-   * - Largest OTA output excursion from vcm at the end of p1e, p1l, p2e, p2l (0.55 V state), extracted
-     - 547, 10, 547, 16 mV
-     - 553, 18, 544, 17 mV
-     - 559, 17, 566, 30 mV
-   * - Resonator coefficient g, extracted
-     - 1/576
-     - 1/517
-     - 1/642
-   * - Estimation subphase t_e (both phases), shorter non-overlap gap and bottom-plate delay, schematic
-     - 83.2 and 84.9, 3.4, 1.5 ns
-     - 92.4 and 94.8, 3.7, 1.7 ns
-     - 73.4 and 74.4, 3.8, 1.4 ns
-   * - OTA differential, common-mode and hold-phase margins, schematic
-     - 97, 108, 76 deg
-     - 88, 95, 51 deg
-     - 94, 99, 80 deg
-   * - OTA open-loop gain, unity-gain frequency in the integrating phase, schematic
-     - 42.2 dB, 18.5 MHz
-     - 41.9 dB, 31.7 MHz
-     - 41.7 dB, 18.3 MHz
-   * - OTA start-up from zero, schematic
-     - 2 cycles
-     - 6 cycles
-     - 6 cycles
-   * - Comparator decision at 1 mV, kickback, schematic
-     - 0.71 ns, 2.6 mV
-     - 1.26 ns, 1.9 mV
-     - 0.53 ns, 3.5 mV
-   * - Modulator DC gain error, nominal
-     - 0.00 %
-     - 
-     - 
-   * - Modulator DC gain error, three mismatch samples
-     - 0.06, 0.06, 0.06 %
-     - 0.00, 0.06, 0.12 %
-     - 0.37, 0.06, 0.19 %
-   * - Offset, three mismatch samples (untrimmed)
-     - -0.23, -0.39, 0.60 % FS
-     - -0.31, -0.42, 0.59 % FS
-     - -0.19, -0.32, 0.57 % FS
-   * - DC-test sinc2 share of ones times 1,024 (768 ideal), summing-node common mode from vcm
-     - 767.53, 4.62 mV
-     - 767.84, 0.05 mV
-     - 768.00, 11.27 mV
-   * - Power (nominal at tt, samples elsewhere)
-     - 0.584 mW
-     - 0.41 to 0.50 mW
-     - 0.68 to 0.78 mW
-
-The DC gain error is read through a sinc2 estimator whose step is 0.062 % here, so a figure of 0.00 % means an error below that step, and one run's figure moves by a few steps with the solver settings. The whole DC-test count over 1,024 cycles gave 768 ones at tt on an earlier circuit (commit f2bfccc, ``make dc-test-count CORNER=tt``). The integrator bench's phases are timed at the longest t_e, which read 3 to 5 dB less gain than the shortest at tt. At the crossing of ff, 1.62 V and 85 C the estimation subphase is 67.4 ns, under the clock generator's own window of 70 to 100 ns, and the integrator there reads 71.4 dB (``doc/crossings.rst``).
-
 Layout
 ------
 
-The first integrator is drawn by ``layout/integrator.py`` (``make gds``) and is 81.5 x 194.3 um (15,834 um2). Its capacitor array holds the Cs halves, Cf and C_LS of both sides as 20 units of cap_mim_m3_1 in 4 columns and 5 rows, one kind a row, with both sides of each row on one centroid. Cg sits beside its side's Cs row, and the OTA input pair is interdigitated. The layout passes the kit's KLayout DRC deck and Magic's full rules, matches its netlist without wire estimates in LVS, and is simulated from Magic's capacitance extraction with the fingers of each transistor merged (``make extract``). Both integrators of the modulator are simulated as this drawn cell. The other blocks are not drawn yet.
+The first integrator is drawn by ``layout/integrator.py`` (``make gds``). Its capacitor array holds the Cs halves, Cf and C_LS of both sides as 20 units of cap_mim_m3_1 in 4 columns and 5 rows, one kind a row, with both sides of each row on one centroid. Cg, two small MIMs in series, sits beside its side's Cs row, and the OTA input pair is interdigitated. The layout passes the kit's KLayout DRC deck and Magic's full rules, matches its netlist without wire estimates in LVS, and is simulated from Magic's capacitance extraction with the fingers of each transistor merged (``make extract``). Both integrators of the modulator are simulated as this drawn cell. The other blocks are not drawn yet.
 
 .. image:: integrator_layout.png
    :width: 40%
