@@ -5,7 +5,7 @@ DRAWN := signoff/integrator.toml
 CORNER ?= tt
 BENCH ?= modulator_dc
 
-.PHONY: setup modulator sim unit gds extract png check crossings dc-test-count counter flow cases sndr-attempts spectra plots results clean
+.PHONY: setup modulator sim unit gds extract png check crossings dc-test-count counter flow cases sndr-attempts spectra plots results model-parameters clean
 
 setup:
 	@scripts/install
@@ -69,6 +69,10 @@ flow: setup
 plots:
 	python3 scripts/plot_model.py --parameters build/signoff/jasclsdelta/spec/model/tt/model_parameters.json
 	python3 scripts/plot_decay.py
+
+# model parameters of the last sign-off run at tt, which the SNDR study and the plots start from
+model-parameters:
+	cp build/signoff/jasclsdelta/spec/model/tt/model_parameters.json model/parameters_tt.json
 
 # datasheet results table from the last sign-off run, e.g. make results RUN=".ci/run of commit abc1234"
 results:

@@ -85,7 +85,7 @@ def plot_levels(parameters, folder, path):
 
 def main():
     parser = argparse.ArgumentParser(description="Model spectrum and SNDR plots")
-    parser.add_argument("--parameters", default=os.path.join(ROOT, "model", "nominal_338cec0.json"))
+    parser.add_argument("--parameters", default=os.path.join(ROOT, "model", "parameters_tt.json"))
     parser.add_argument("--folder", default=os.path.join(ROOT, "build", "plot_model"))
     parser.add_argument("--out", default=os.path.join(ROOT, "doc"))
     options = parser.parse_args()

@@ -17,7 +17,7 @@ from jasclsdelta import model_run  # noqa: E402
 from jasclsdelta.bitstream import MeasurementError  # noqa: E402
 from jasclsdelta.model_run import Parameters  # noqa: E402
 
-NOMINAL = os.path.join(ROOT, "model", "nominal_338cec0.json")
+NOMINAL = os.path.join(ROOT, "model", "parameters_tt.json")
 FOLDER = os.path.join(ROOT, "build", "sndr_study")
 DOCUMENT = os.path.join(ROOT, "doc", "sndr_attempts.rst")
 SEEDS = (1, 2, 3, 4)
