@@ -42,12 +42,13 @@ png: gds
 	python3 scripts/layout_png.py
 
 # unit tests, then both sign-off configurations side by side on their own share of the cores
-# One core is left free, because a modulator run took up to a quarter more CPU time with every
-# core busy (shared cache) than alone.
+# The drawn integrator's configuration takes one core and the modulator's all but two, so one core
+# stays free once the drawn integrator is done: a modulator run took up to a quarter more CPU time
+# with every core busy (shared cache) than alone.
 check: unit extract
 	@mkdir -p build; status=0; cores=$$(nproc); \
-	drawn_jobs=$$(( cores >= 4 ? 2 : 1 )); jobs=$$(( cores > drawn_jobs + 1 ? cores - drawn_jobs - 1 : 1 )); \
-	signoff run $(DRAWN) -j $$drawn_jobs > build/integrator_signoff.log 2>&1 & drawn=$$!; \
+	jobs=$$(( cores > 3 ? cores - 2 : 1 )); \
+	signoff run $(DRAWN) -j 1 > build/integrator_signoff.log 2>&1 & drawn=$$!; \
 	signoff run $(CONFIG) -j $$jobs || status=1; \
 	wait $$drawn || status=1; \
 	cat build/integrator_signoff.log; \
