@@ -33,8 +33,8 @@ First review
    * - 4
      - The dynamic-range margin is about 2 dB, not 4, because the ideal floor at -60 dBFS moves with tone and state.
      - Major
-     - DR is planned near 80 dB, OTA noise is held to 1.5e-10 V^2 in band, and DR is taken from the floor averaged over four seeds and two tone bins.
-     - Model bench (*pending*).
+     - DR is taken from the floor averaged over four seeds and two tone bins, against the 0 dBFS sine when the loop follows it. The model bench showed the case to be real: 76.05 to 78.05 dB, because the OTA's flicker noise was seven times its budget. The OTA's folding sources were made four times larger, and Cg was halved (g near 1/1000, where the floor at -60 dBFS is lower).
+     - ``model`` bench: ``dr_db`` with each draw's floor in its log, at every corner (row ``dynamic_range``); the noise estimate's parts are printed beside it.
    * - 5
      - At ff_hot a 60 uA tail slews a 0.34 V step in 34 ns of a 40 ns estimation subphase.
      - Major
@@ -44,17 +44,17 @@ First review
      - The CI time budget left out the fault reruns.
      - Major
      - A 400-cycle transistor transient is held to 3 CPU-minutes, one circuit fault aims at the integrator bench, and only the model fault reruns the model bench.
-     - ``.ci/run`` prints the CPU time of every bench run. The faults are *pending*.
+     - ``.ci/run`` prints the CPU time of every bench run, deck or command, fault reruns included, and holds the total, each run and each model bench run to their budgets.
    * - 7
      - The 76 dB SNDR row is above what a second-order single-bit loop reaches at OSR 64 (69 to 70.5 dB ideal, 73 to 74 dB with the resonator).
      - Critical, no fix within the specified loop
      - None within this loop. The row stays at 76 dB, unmet, with its best figure and three recorded attempts. The MASH second stage is the route past it.
-     - Model bench ``sndr_db`` at every corner (*pending*).
+     - ``model`` bench: ``sndr_db`` at every corner with ``ideal_sndr_db`` beside it; three attempts in the SNDR attempts note. The row stays listed in ``signoff/pending`` with its best figure.
    * - 8
      - The model-agreement row (0.3 %) is close to the sinc2 estimator's own spread when the two bitstreams start from unrelated states.
      - Major
      - The model replays the transistor bench's sequence exactly (empty states, the same ramp in cycles, the same steps and settling).
-     - ``modulator_dc`` prints ``gain_step_pct`` beside the gain; the estimator has known-answer unit tests (``tests/test_sinc2.py``). The model side is *pending*.
+     - ``model`` bench: it runs the transistor DC sequence itself and replays it on the model, and prints both gains, the estimator's step and ``dc_gain_difference_pct`` at every corner (row ``model_agreement``); the estimator has known-answer unit tests (``tests/test_sinc2.py``).
 
 Second review
 -------------
@@ -72,7 +72,7 @@ Second review
      - A missing or reversed resonator crossing moves the modulator DC gain by only 0.09 to 0.17 %, which passes every DC row, while the dynamic range falls to 77.5 dB or about 73 dB. The model takes g from its own equation, so it would still print about 80 dB.
      - Major
      - The resonator coefficient is measured with its sign on the transistor integrator by stepping the resonator input, and the modulator netlist's crossing is checked by a unit test.
-     - ``resonator`` bench (figure ``g``) with the row ``resonator_coefficient`` (1/1300 to 1/500) at every corner; ``tests/test_netlist.py`` for the crossing in the modulator netlist. Passing the measured g to the model is *pending* with the model.
+     - ``resonator`` bench (figure ``g``) with the row ``resonator_coefficient`` (1/1300 to 1/500) at every corner; ``tests/test_netlist.py`` for the crossing in the modulator netlist. The model bench measures g the same way in its own block runs and passes it to the model, and the planted fault ``resonator_phase`` turns it negative, which the model's ``dynamic_range`` catches.
 
 Third review
 ------------
@@ -121,13 +121,13 @@ The third review was made on the first cut on transistors and on the plan for th
    * - 15
      - The model bench and its fault cost more than the budget first allowed.
      - Critical
-     - Taken with the model.
-     - *pending* (``model``, ``fault_model``).
+     - 180 CPU-minutes in all and 7 a model bench run. The block runs are one short transient of four integrators (38 CPU-seconds at tt) and one .noise run, and the modulator benches bypass quiet devices (24 % less time). The DC run remains the bulk of the bench (design notes).
+     - ``.ci/run`` prints each model run's CPU time and fails one over 7 CPU-minutes.
    * - 16
-     - The counter bench needs no corner runs.
+     - Driving the counter with each corner's parameters would rerun the block simulations of all three corners in a bench with no corners.
      - Major
-     - Taken with the counter.
-     - *pending* (``test_counter``, ``fault_logic``).
+     - The counter bench takes three parameter sets typed in from model bench runs, with DC test levels that give codes near 0, 768 and 1,024 and a dc_test that drops mid-count, and runs no circuit simulation.
+     - ``counter`` bench (rows ``counter_bench`` and ``counter_reset``, no corners), and the planted ``counter_window`` fault.
    * - 17
      - Removing wire loads for LVS would also remove them from the stability bench.
      - Major
