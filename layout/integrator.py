@@ -478,12 +478,16 @@ def build():
     pair_x = snap(CENTRE - pair.diff_width / 2)
     ota_n.add(pair_x, pair)
     group = [
-        {ota_n: lambda nets: nmos(5.8, 0.5, fingers(nets["sink"], "vss", 4), ["cmc"] * 4)},
+        {ota_n: lambda nets: nmos(13, 2, fingers(nets["sink"], "vss", 3), ["cmc"] * 3)},
         {ota_n: lambda nets: nmos(4, 0.5, fingers(nets["vo"], nets["sink"], 4), ["vcn"] * 4)},
         {ota_n: lambda nets: nmos(5, 0.5, fingers("tail", "vss", 4), ["ibias"] * 4)},
     ]
-    width = sum(5.15 + 0.5 for _ in group)
-    pack_both([ota_n], pair_x - 1.9 - width, group, gap=0.5)
+
+    # pack the long sinks closer to the pair
+    # Their fingers stay at 13 um, because a wider one leaves diffusion over 15 um from the tap strip (LU.2).
+    gap = 0.3
+    width = sum(make(SIDES["p"]).right - make(SIDES["p"]).left + gap for slot in group for make in slot.values())
+    pack_both([ota_n], pair_x - 1.1 - width, group, gap=gap)
 
     channel_ota = Channel(ota_n.channel_edge() + 0.2, [
         ("sumn", "sump"), ("vss",), ("ibias",), ("cmc",), ("tail",), ("sinkp", "sinkn"), ("refn_mid",),
