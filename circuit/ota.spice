@@ -41,8 +41,8 @@ xcasn_n outn vcn sinkn vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd
 xcasn_p outp vcn sinkp vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * Output sinks on the common-mode control
-xsink_n sinkn cmc vss vss sky130_fd_pr__nfet_01v8 w=39 l=2 ad=11.31 as=11.31 pd=78.58 ps=78.58 $ long against flicker noise, W keeps cmc within 25 mV of the reference
-xsink_p sinkp cmc vss vss sky130_fd_pr__nfet_01v8 w=39 l=2 ad=11.31 as=11.31 pd=78.58 ps=78.58
+xsink_n sinkn cmc vss vss sky130_fd_pr__nfet_01v8 w=39.9 l=2 ad=11.57 as=11.57 pd=80.38 ps=80.38 $ long against flicker noise, W keeps cmc within 25 mV of the reference
+xsink_p sinkp cmc vss vss sky130_fd_pr__nfet_01v8 w=39.9 l=2 ad=11.57 as=11.57 pd=80.38 ps=80.38
 
 * Wire loads
 cw_foldn foldn vss 3f $ wire estimate

@@ -478,13 +478,13 @@ def build():
     pair_x = snap(CENTRE - pair.diff_width / 2)
     ota_n.add(pair_x, pair)
     group = [
-        {ota_n: lambda nets: nmos(13, 2, fingers(nets["sink"], "vss", 3), ["cmc"] * 3)},
+        {ota_n: lambda nets: nmos(13.3, 2, fingers(nets["sink"], "vss", 3), ["cmc"] * 3)},
         {ota_n: lambda nets: nmos(4, 0.5, fingers(nets["vo"], nets["sink"], 4), ["vcn"] * 4)},
         {ota_n: lambda nets: nmos(5, 0.5, fingers("tail", "vss", 4), ["ibias"] * 4)},
     ]
 
     # pack the long sinks closer to the pair
-    # Their fingers stay at 13 um, because a wider one leaves diffusion over 15 um from the tap strip (LU.2).
+    # Their fingers stay at 13.3 um, because one over 13.9 um leaves diffusion more than 15 um from the tap strip (LU.2).
     gap = 0.3
     width = sum(make(SIDES["p"]).right - make(SIDES["p"]).left + gap for slot in group for make in slot.values())
     pack_both([ota_n], pair_x - 1.1 - width, group, gap=gap)
