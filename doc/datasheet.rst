@@ -139,7 +139,7 @@ The DC gain error is read through a sinc2 estimator whose step is 0.062 % here, 
 Layout
 ------
 
-The first integrator is drawn by ``layout/integrator.py`` (``make gds``) and is 81.5 x 200.9 um (16,372 um2). Its capacitor array holds the Cs halves, Cf and C_LS of both sides as 20 units of cap_mim_m3_1 in 4 columns and 5 rows, one kind a row, with both sides of each row on one centroid. Cg sits beside its side's Cs row, and the OTA input pair is interdigitated. The layout passes the kit's KLayout DRC deck and Magic's full rules, matches its netlist without wire estimates in LVS, and is simulated from Magic's capacitance extraction with the fingers of each transistor merged (``make extract``). Both integrators of the modulator are simulated as this drawn cell. The other blocks are not drawn yet.
+The first integrator is drawn by ``layout/integrator.py`` (``make gds``) and is 81.5 x 201.2 um (16,396 um2). Its capacitor array holds the Cs halves, Cf and C_LS of both sides as 20 units of cap_mim_m3_1 in 4 columns and 5 rows, one kind a row, with both sides of each row on one centroid. Cg sits beside its side's Cs row, and the OTA input pair is interdigitated. The layout passes the kit's KLayout DRC deck and Magic's full rules, matches its netlist without wire estimates in LVS, and is simulated from Magic's capacitance extraction with the fingers of each transistor merged (``make extract``). Both integrators of the modulator are simulated as this drawn cell. The other blocks are not drawn yet.
 
 .. image:: integrator_layout.png
    :width: 40%
