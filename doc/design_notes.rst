@@ -24,6 +24,87 @@ Switch resistance at ss_cold
 Inductor servos and the transient
    The 1e9 H inductors of the DC servos stalled the start-up transient at its first time point. The bench turns the loop copies' supplies and bias off during the transient and runs it with uic.
 
+Flicker noise of the output sinks
+   The model bench's noise run (.noise of the frozen integrating network) put the OTA's input-referred noise from 20 Hz to 20 kHz at 31.2 uV rms at tt (9.7e-10 V²), six and a half times the plan's budget of 1.5e-10 V². The per-device figures of that run showed that the flicker noise of the NMOS output sinks (W=23.2 um, L=0.5 um, 44 uA each) made 93 % of it, 22.4 uV from each sink against 4.3 uV from each folding source and 4.2 uV from each input device. Folding sources of four times the area (W=256 um, L=1 um, with the PMOS reference at W=16 um, L=1 um, so that the currents stay) moved the total only to 31.4 uV. With the reference left at L=0.5 um, the same sources read 8.4 uV, but only because their current fell from 88 to 48 uA, which left the sinks 5 uA.
+
+   The sinks are now W=39.9 um, L=2 um. The width keeps cmc near the CMFB reference, as the short sinks did, because the output common mode settles about as far from vcm as cmc rests from the reference. cmc now rests 10.8 and 24.5 mV below the reference at tt and ss_cold and 7.4 mV above it at ff_hot, against 6.5 and 14.9 mV below and 6.8 mV above before. Each sink is drawn as three fingers of 13.3 um, because a finger over 13.9 um leaves diffusion more than 15 um from the row's tap strip (LU.2), which failed DRC in a first drawing with two fingers of 20 um. To make room, the gaps between the sinks, the cascodes and the tail halves are 0.3 um and the gap to the input pair 0.5 um. Sinks of W=40 um, L=2.5 um read 11.7 uV at tt, but their fingers need a wider OTA row. At W=39 um the stability bench's operating point failed at ss_cold in the hold phase with the next stage sampling (gmin and source stepping both failed), while W=38, 39.9, 40 and 40.5 um converged in that phase, so that operating point is marginal.
+
+   You can repeat the noise figures with ``signoff sim signoff/jasclsdelta.toml clockgen --corner CORNER`` for the corner's header, and then the model bench's noise deck alone (``benches/model_noise.spice``, written and run by ``jasclsdelta.model_bench``), with the top of that run's deck up to its cells as the header. Each run takes about 1.4 CPU-seconds. ``ota_input_noise_band`` is the input-referred figure, and the in-band and wideband powers are the output noise over the gain from the references.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt before
+        - tt after
+        - ss_cold before
+        - ss_cold after
+        - ff_hot before
+        - ff_hot after
+      * - OTA input noise, 20 Hz to 20 kHz
+        - 31.19 uV
+        - 12.96 uV
+        - 28.30 uV
+        - 11.89 uV
+        - 36.18 uV
+        - 14.62 uV
+      * - In-band noise at the input
+        - 1.075e-9 V²
+        - 1.859e-10 V²
+        - 8.51e-10 V²
+        - 1.504e-10 V²
+        - 1.466e-9 V²
+        - 2.399e-10 V²
+      * - Wideband sampled noise at the input
+        - 2.49e-8 V²
+        - 2.21e-8 V²
+        - 1.20e-8 V²
+        - 1.03e-8 V²
+        - 4.01e-8 V²
+        - 3.51e-8 V²
+
+   The in-band power fell by 5.8 times at tt. The OTA's own part (1.68e-10 V² at tt) is still 12 % over the budget there and 43 % over it at ff_hot (2.14e-10 V²), and meets it only at ss_cold (1.41e-10 V²). What is left comes in about equal parts from the sinks (7.5 uV each at tt), the folding sources and the input pair.
+
+   The stability bench on the schematic (``signoff sim signoff/jasclsdelta.toml ota_loop --corner CORNER``) gave these figures after the change, with the earlier ones in parentheses where they were run:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_cold
+        - ff_hot
+      * - Phase margin
+        - 97.4 deg (97.4)
+        - 88.2 deg (87.9)
+        - 94.0 deg
+      * - Common-mode phase margin
+        - 93.9 deg (108.0)
+        - 114.5 deg (95.1)
+        - 91.5 deg
+      * - Hold-phase margin
+        - 75.9 deg (75.8)
+        - 51.6 deg (51.4)
+        - 80.5 deg
+      * - Start-up cycles
+        - 8 (2)
+        - 13 (6)
+        - 9
+      * - DC gain
+        - 42.3 dB (42.2)
+        - 41.9 dB (41.9)
+        - 41.8 dB
+      * - cpu_seconds
+        - 77.1
+        - 135.5
+        - 90.8
+
+   Start-up takes longer. The likely cause is the sinks' gate capacitance on cmc, about seven times the old one, which the CMFB's sensing capacitors must now move, but this has not been checked.
+
+   On the drawn integrator the gain fell (``signoff sim signoff/jasclsdelta.toml integrator``: 75.9, 81.3 and 73.7 dB at tt, ss_cold and ff_hot, against 81.2, 79.1 and 79.6 dB), while the schematic read 84.7 dB at tt with sinks of W=39 um and 84.2 dB with the short ones. The small held state now grows by 1.6e-4 a cycle at tt. The checks that follow were run on the drawing with W=39 um sinks, which read 76.12 dB at tt. Its tt deck rerun with reltol=1e-5 gave 76.09 dB, so the loss is not a solver effect. Its extracted netlist with the old sinks put back gave 81.19 dB, so the loss needs both the long sinks and the drawn wiring. Its cause has not been found. One suspect is the unequal coupling of cmc to the two OTA outputs in the drawing (9.1 and 6.8 fF), which would turn a common-mode disturbance that follows the state into a differential one.
+
+   The sample error stayed small (0.084, 0.061 and 0.103 mV at tt, ss_cold and ff_hot), and ``signoff sim signoff/integrator.toml integrator --corner tt`` gave the same 75.9 dB and 0.084 mV. The DC-test bench at tt (``signoff sim signoff/jasclsdelta.toml dc_test --corner tt``) counted 768 with no unstable cycle, and its summing-node common mode was 1.65 mV from vcm, against 0.51 mV before, in 168.8 CPU-seconds.
+
 Comparator
 ----------
 
@@ -231,7 +312,7 @@ Fingers in the extraction
    The kit scales its process-corner threshold shift by the whole width, not the finger's, so at the outer corners a merged device is not exactly its fingers. In a DC check of 16 fingers of 8 um against one device of 128 um (pfet_01v8_lvt, l=0.5 um, 0.9 V from source to gate and to drain), the drain current with nf=16 agreed to 6 digits at tt and differed by 0.55 % at ss and 0.33 % at ff. Without nf it differed by 1.4 %, 0.33 % and 2.2 % at tt, ss and ff. The bench has not been compared at ss_cold and ff_hot.
 
 Area over the plan
-   The capacitor array is 4 columns by 5 rows of units, one kind a row (Cs, C_LS, C_LS, Cf, Cf), with both sides of each row on one centroid and the same number of edge units, and no dummies. The cell is 81.5 x 193.7 um (15,785 um2), over the plan's 0.1 x 0.1 mm and about 10 % over the restated 0.12 x 0.12 mm. Moving the CMFB capacitors from below the OTA into the empty middle of the feedback-switch rows would save about 11 um of height. This has not been drawn.
+   The capacitor array is 4 columns by 5 rows of units, one kind a row (Cs, C_LS, C_LS, Cf, Cf), with both sides of each row on one centroid and the same number of edge units, and no dummies. The cell is 81.5 x 201.2 um (16,396 um2), over the plan's 0.1 x 0.1 mm and about 14 % over the restated 0.12 x 0.12 mm. It grew by 7.5 um in height when the OTA's output sinks were lengthened. Moving the CMFB capacitors from below the OTA into the empty middle of the feedback-switch rows would save about 11 um of height. This has not been drawn.
 
 Closed since the first cut
 --------------------------
