@@ -5,8 +5,8 @@ Model parameters from the integrators
 *   c  first integrator, output swing limit, coefficient and resonator coefficient g
 *   d  second integrator as the modulator wires it, pole error at 0.55 V per side
 * Each pole error comes from the difference of a positive and a negative decay, as in the
-* integrator bench, with decays of five cycles and a supply ramp of four to save CPU time.
-.param period=390.625n ramp=4 first=3 decay=5
+* integrator bench, with decays of five cycles to save CPU time.
+.param period=390.625n ramp=8 first=3 decay=5
 .param second={first+decay+4}
 .param tstop={(ramp+second+decay+1.25)*period+10n}
 
