@@ -65,7 +65,7 @@ Operating conditions
    * - Temperature
      - -40 to 85 C
    * - Clock
-     - 2.56 MHz, 50 % duty cycle. The estimation subphase is timed as 2/5 of the other phase, so a duty cycle away from 50 % shortens one of them.
+     - 2.56 MHz, 50 % duty cycle. The estimation subphase is timed as 2/5 of the other phase, so a duty cycle away from 50 % lengthens it in the shorter phase: at 57 % it reads 74.9 and 90.3 ns at tt, which leaves 76 ns of level shift against about 110 ns at 50 % (design review, fourth review).
    * - vcm, vrefp, vrefn
      - vdd/2 and vdd/2 +/- 0.4 V, from low-impedance sources (the benches use 50 ohm)
    * - ibias
@@ -102,7 +102,7 @@ SNDR and HD3
    A Hann-windowed FFT of 65,536 model cycles after 1,024 settling cycles, with a tone on the odd FFT bin nearest 1 kHz at -6 dBFS. Noise is summed from bin 3 to 20 kHz without the tone's bins, and HD3 is the third harmonic's bins against the tone's.
 
 Dynamic range
-   The power of a full-scale sine over the in-band noise with a -60 dBFS tone, averaged over four noise seeds and two tone bins (the two odd bins nearest 1 kHz). Full scale is 0 dBFS (0.32 V^2 differential) when the loop holds it, that is when its output tone lies within 0.5 dB of the input level, and otherwise the largest level from 0 to -6 dBFS that the loop holds. At 0 dBFS the second integrator reaches its output limit, which keeps the loop bounded, and the SNDR there is that of an overloaded loop.
+   The power of the 0 dBFS sine (0.8 V peak, 0.32 V^2 differential) over the in-band noise with a -60 dBFS tone, averaged over four noise seeds and two tone bins (the two odd bins nearest 1 kHz), as audio converters define it. The model bench also checks that the loop still follows a 0 dBFS input (output tone within 0.5 dB of the input level) and would fall back to the largest level from 0 to -6 dBFS that it follows. At 0 dBFS the second integrator reaches its output limit, and the SNDR there is that of an overloaded loop. The second integrator's limit is taken equal to the first's, which the block runs measure, because both are the same drawn cell.
 
 Noise
    ngspice has no periodic noise analysis, so the circuit noise is an estimate. The model bench runs .noise on the first integrator frozen in the level-shift subphase of its integrating phase (OTA on the schematic, switches on), takes the noise across both feedback capacitors, whose charge the integrator keeps, and refers it to the input through the gain from the references. The part above 20 kHz is sampled once a cycle and folds into the band, the part in the band (mostly the OTA's flicker noise) lies there as it is, and the sampling capacitors' kT/C of phase 1 is added. The model draws white noise of the same in-band power from fixed seeds.

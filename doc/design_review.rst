@@ -33,7 +33,7 @@ First review
    * - 4
      - The dynamic-range margin is about 2 dB, not 4, because the ideal floor at -60 dBFS moves with tone and state.
      - Major
-     - DR is taken from the floor averaged over four seeds and two tone bins, against the 0 dBFS sine when the loop follows it. The model bench showed the case to be real: 76.05 to 78.05 dB, because the OTA's flicker noise was seven times its budget. The OTA's folding sources were made four times larger, and Cg was halved (g near 1/1000, where the floor at -60 dBFS is lower).
+     - DR is taken from the floor averaged over four seeds and two tone bins, against the 0 dBFS sine when the loop follows it. The model bench showed the case to be real: 76.05 to 78.05 dB, because the OTA's flicker noise was seven times its budget. The OTA's output sinks, whose flicker noise made 93 % of it, were lengthened to L=2 um, and Cg was halved (g near 1/1000).
      - ``model`` bench: ``dr_db`` with each draw's floor in its log, at every corner (row ``dynamic_range``); the noise estimate's parts are printed beside it.
    * - 5
      - At ff_hot a 60 uA tail slews a 0.34 V step in 34 ns of a 40 ns estimation subphase.
@@ -148,3 +148,44 @@ The third review was made on the first cut on transistors and on the plan for th
      - Architecture
      - None. The resonator coefficient moved with the new edges (design notes).
      - ``clockgen`` bench rows ``clockgen_gap``, ``clockgen_estimation``, ``clockgen_bottom_plate``, ``clockgen_edge``, ``clockgen_subphase_order`` and ``clockgen_cls_off`` at every corner; the modulator rows.
+
+Fourth review
+-------------
+
+Three changes were read by one reviewer after they had been built and before CI: the estimation subphase timed by charge balance in the clock generator, Cg as two MIMs in series with a reset switch on the node between them, and the model bench. The reviewer ran the clock generator bench at other duty cycles and the model bench at tt on a copy of the project, and swept the model in Icarus.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - Each ramp charges through the other phase, so at a clock duty cycle of 57 % t_e is 74.9 ns in phase 1 and 90.3 ns in phase 2 at tt, which leaves phase 2 76 ns of level shift, and at 60 % only 60 ns.
+     - Minor (no duty cycle is specified)
+     - The datasheet asks for a clock of 50 % duty cycle and gives these figures. A delay that charges through its own phase is the fix if a wider duty cycle is needed.
+     - The reviewer's ``clockgen`` runs at 57 % and 60 % duty cycle at tt and ss_cold (not in CI).
+   * - 20
+     - The dynamic range of one run is the mean of eight draws, whose standard error is about 0.26 dB, so a verdict near 78 dB is set by the draws, and a 1 % change of g moved it by 0.4 dB.
+     - Major
+     - The OTA's flicker noise was cut (output sinks at L=2 um), which left a margin of several standard errors at every corner, and the bench prints the standard error beside ``dr_db``.
+     - ``model`` bench: ``dr_db`` and ``dr_standard_error_db`` at every corner.
+   * - 21
+     - The halved Cg costs about 0.4 dB of SNDR at -6 dBFS (71.7 against 71.3 dB over eight draws at tt) while it lowers the floor at -60 dBFS.
+     - Minor (the SNDR row is out of reach either way)
+     - Kept for the dynamic range, recorded in the SNDR attempts note.
+     - ``model`` bench ``sndr_db`` at every corner.
+   * - 22
+     - Finding 4 above named a change of the folding sources that was not in the tree, while the noise stayed at 1.07e-9 V^2.
+     - Major
+     - The entry was corrected, and the change that was made (the output sinks) was merged before CI.
+     - ``model`` bench ``noise_ota_band_v2`` at every corner.
+   * - 23
+     - The full-scale check of the dynamic range could not fail: an unclipped loop at 0 dBFS still puts its tone within 0.5 dB of the input.
+     - Minor
+     - The dynamic range is defined against the 0 dBFS sine outright, as audio converters define it, and the tracking check only guards a loop that no longer follows its input.
+     - The datasheet's definitions; ``tests/test_model_run.py``.
+

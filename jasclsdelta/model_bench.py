@@ -193,6 +193,9 @@ def main():
         print(f"full_scale_dbfs = {figures['full_scale_dbfs']:.0f}")
         print(f"dr_floor_v2 = {figures['dr_floor_v2']:.4g}")
         print(f"dr_db = {figures['dr_db']:.2f}")
+        floors = np.array([draw["noise_v2"] for draw in figures["dr_draws"]])
+        spread = floors.std(ddof=1) / np.sqrt(len(floors)) / floors.mean()
+        print(f"dr_standard_error_db = {10 * math.log10(1 + spread):.2f}")
     except (MeasurementError, OSError) as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1
