@@ -15,6 +15,11 @@ Model parameters from the integrators
 * of reltol=2e-4 at 60 % of its CPU time.
 .options klu reltol=5e-4
 
+* Shunt every node to ground with 1e12 ohm. Bottom-plate nodes held only by capacitors while every
+* switch on them is open stopped the solver at the first phase edge at ff_hot ('Timestep too small').
+* Over a cycle the shunt moves a 2 pF node by under a microvolt.
+.option rshunt=1e12
+
 * supply, references and bias ramp up together
 vsup vdd 0 pwl(0 0 {ramp*period} {vdd})
 vcm_src vcm_s 0 pwl(0 0 {ramp*period} {vdd/2})
