@@ -18,6 +18,8 @@ from jasclsdelta.bitstream import MeasurementError  # noqa: E402
 from jasclsdelta.model_run import Parameters  # noqa: E402
 
 NOMINAL = os.path.join(ROOT, "model", "parameters_tt.json")
+# 1/g at the other corners, typed in from the model bench runs named in doc/sndr_attempts.rst
+CORNER_G = {"ss_cold": 937, "ff_hot": 1106}
 FOLDER = os.path.join(ROOT, "build", "sndr_study")
 DOCUMENT = os.path.join(ROOT, "doc", "sndr_attempts.rst")
 SEEDS = (1, 2, 3, 4)
@@ -44,11 +46,12 @@ def attempts():
     rows = [
         ("bound", "ideal loop, g = 0", model_run.ideal(resonator=0.0)),
         ("bound", "ideal loop, g = 1/622 (zeros at 20 kHz/sqrt(3))", model_run.ideal(resonator=1 / 622)),
-        ("bound", "ideal loop, g = 1/576", model_run.ideal(resonator=1 / 576)),
-        ("nominal", "none (g = 1/576)", base),
+        ("bound", f"ideal loop, g = 1/{1 / base.resonator:.0f}", model_run.ideal(resonator=base.resonator)),
+        ("nominal", f"none (g = 1/{1 / base.resonator:.0f})", base),
     ]
-    for divisor, note in ((None, "no resonator"), (1300, ""), (1000, ""), (800, ""), (700, ""),
-                          (642, "ff_hot"), (517, "ss_cold"), (500, "")):
+    for divisor, note in ((None, "no resonator"), (1300, ""), (CORNER_G["ff_hot"], "ff_hot"), (1000, ""), (800, ""),
+                          (CORNER_G["ss_cold"], "ss_cold"), (700, ""), (576, "the single Cg before it was halved"),
+                          (500, "")):
         change = "g = 0" if divisor is None else f"g = 1/{divisor}"
         rows.append(("a", change + (f" ({note})" if note else ""),
                      base.replace(resonator=0.0 if divisor is None else 1.0 / divisor)))
