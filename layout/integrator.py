@@ -574,6 +574,11 @@ VERTICAL_M4 = {"top": 6.6, "out": 4.6, "sum": 3.4}
 VERTICAL_M3 = {"ha": 5.35, "hb": 4.2, "shift": 2.4, "out": 1.2}
 Y_JOG = 12.0
 
+# Extra space under the first Cf row. The strap of outn above the last C_LS row faces the strap
+# of sumn below it, and at the usual spacing that coupling (10.7 fF against 3.9 fF from outp to
+# sump) cost the drawn integrator about 6 dB of gain with the long output sinks.
+CF_SPACE = 3.0
+
 
 def unit_nets(kind, half, side):
     nets = SIDES[side]
@@ -642,7 +647,11 @@ def capacitors(parts):
     array_right = ARRAY_X + 4 * PITCH_X - 1.48
     tops = {}
     strips_at = {}
+    kind = None
     for row in ARRAY_ROWS:
+        if row[0][0] == "cf" and kind == "ls":
+            y += CF_SPACE
+        kind = row[0][0]
         strips = list(dict.fromkeys(unit_nets(*unit)[1] for unit in row if unit[2] == "p"))
         strips += list(dict.fromkeys(unit_nets(*unit)[1] for unit in row if unit[2] == "n"))
         extension = 0.45 + (len(strips) - 1) * 0.7 + 0.3
