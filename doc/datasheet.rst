@@ -176,7 +176,7 @@ Blocks
 Layout
 ------
 
-The first integrator is drawn by ``layout/integrator.py`` (``make gds``) and is 81.5 x 201.8 um (16,445 um2). Its capacitor array holds the Cs halves, Cf and C_LS of both sides as 20 units of cap_mim_m3_1 in 4 columns and 5 rows, one kind a row, with both sides of each row on one centroid. Cg, two small MIMs in series, sits beside its side's Cs row, and the OTA input pair is interdigitated. The layout passes the kit's KLayout DRC deck and Magic's full rules, matches its netlist without wire estimates in LVS, and is simulated from Magic's capacitance extraction with the fingers of each transistor merged (``make extract``). Both integrators of the modulator are simulated as this drawn cell. The other blocks are not drawn yet.
+The first integrator is drawn by ``layout/integrator.py`` (``make gds``) and is 81.5 x 204.8 um (16,690 um2). Its capacitor array holds the Cs halves, Cf and C_LS of both sides as 20 units of cap_mim_m3_1 in 4 columns and 5 rows, one kind a row, with both sides of each row on one centroid. Cg, two small MIMs in series, sits beside its side's Cs row, and the OTA input pair is interdigitated. The layout passes the kit's KLayout DRC deck and Magic's full rules, matches its netlist without wire estimates in LVS, and is simulated from Magic's capacitance extraction with the fingers of each transistor merged (``make extract``). Both integrators of the modulator are simulated as this drawn cell. The other blocks are not drawn yet.
 
 .. image:: integrator_layout.png
    :width: 40%

@@ -576,7 +576,7 @@ Y_JOG = 12.0
 
 # Extra space under the first Cf row. The strap of outn above the last C_LS row faces the strap
 # of sumn below it, and at the usual spacing that coupling (10.7 fF against 3.9 fF from outp to
-# sump) cost the drawn integrator about 6 dB of gain with the long output sinks.
+# sump) cost the drawn integrator 5 to 6 dB of gain with the long output sinks.
 CF_SPACE = 3.0
 
 

@@ -40,7 +40,7 @@ The figures below come from the `.ci/run` of commit 338cec0 on a clean clone wit
 | Slowest switch-gate edge (own) | <= 1 ns | schematic | 0.62 ns | 0.87 ns | 0.54 ns |
 | trk rise after its phase edge, shorter of the two (own) | >= 0 ns | schematic | 2.53 ns | 4.24 ns | 1.85 ns |
 | trk held with cls_off, fraction of the supply (own) | >= 0.9 | schematic | 1.00 | 1.00 | 1.00 |
-| Drawn integrator area (reported) | | layout | 16,445 um2 (81.5 x 201.8 um) | | |
+| Drawn integrator area (reported) | | layout | 16,690 um2 (81.5 x 204.8 um) | | |
 | SNDR at -6 dBFS, DR, model agreement | 76 dB, 78 dB, 0.3 % | model | not built | | |
 | Test counter bench, reset, routing, slack | 0, 0, 0, >= 0 ns | | not built | | |
 
