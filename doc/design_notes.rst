@@ -101,7 +101,7 @@ Flicker noise of the output sinks
 
    Start-up takes longer. The likely cause is the sinks' gate capacitance on cmc, about seven times the old one, which the CMFB's sensing capacitors must now move, but this has not been checked.
 
-   On the drawn integrator the gain fell (``signoff sim signoff/jasclsdelta.toml integrator``: 75.9, 81.3 and 73.7 dB at tt, ss_cold and ff_hot, against 81.2, 79.1 and 79.6 dB), while the schematic read 84.7 dB at tt with sinks of W=39 um and 84.2 dB with the short ones. The small held state now grows by 1.6e-4 a cycle at tt. The checks that follow were run on the drawing with W=39 um sinks, which read 76.12 dB at tt. Its tt deck rerun with reltol=1e-5 gave 76.09 dB, so the loss is not a solver effect. Its extracted netlist with the old sinks put back gave 81.19 dB, so the loss needs both the long sinks and the drawn wiring. Its cause has not been found. One suspect is the unequal coupling of cmc to the two OTA outputs in the drawing (9.1 and 6.8 fF), which would turn a common-mode disturbance that follows the state into a differential one.
+   On the drawn integrator the gain fell (``signoff sim signoff/jasclsdelta.toml integrator``: 75.9, 81.3 and 73.7 dB at tt, ss_cold and ff_hot, against 81.2, 79.1 and 79.6 dB), while the schematic read 84.7 dB at tt with sinks of W=39 um and 84.2 dB with the short ones. The small held state now grows by 1.6e-4 a cycle at tt. The checks that follow were run on the drawing with W=39 um sinks, which read 76.12 dB at tt. Its tt deck rerun with reltol=1e-5 gave 76.09 dB, so the loss is not a solver effect. Its extracted netlist with the old sinks put back gave 81.19 dB, so the loss needs both the long sinks and the drawn wiring. The unequal coupling of cmc to the two OTA outputs in the drawing (9.1 and 6.8 fF) was suspected first but is not the cause. The loss came from an output strap that faced the other side's summing node in the capacitor array, and the fix is described under Integrator layout (Output strap facing the other side's summing node).
 
    The sample error stayed small (0.084, 0.061 and 0.103 mV at tt, ss_cold and ff_hot), and ``signoff sim signoff/integrator.toml integrator --corner tt`` gave the same 75.9 dB and 0.084 mV. The DC-test bench at tt (``signoff sim signoff/jasclsdelta.toml dc_test --corner tt``) counted 768 with no unstable cycle, and its summing-node common mode was 1.65 mV from vcm, against 0.51 mV before, in 168.8 CPU-seconds.
 
@@ -358,6 +358,73 @@ Integrator layout
 Top-plate straps over the other side
    In the first drawing the top-plate straps of the capacitor array ran over the other side's units, and the extraction showed 43 to 46 fF from outn to sumn and from outp to sump. That charge enters each summing node from the wrong side's output. Each unit's top plate is now covered only by its own metal 4, each side's nets leave the array on its own edge, and the bottom plates are tapped through narrow tabs. Those couplings are gone. What is left between the sides is 39.7 fF from outp to outn, 21.8 fF between the shift nodes and 18.3 fF between the summing nodes, while each side's own output to summing-node coupling (about 96 fF) sits in parallel with its Cf.
 
+Output strap facing the other side's summing node
+   With the OTA's long output sinks, the drawn integrator lost 5 to 6 dB of gain while the schematic did not (see Flicker noise of the output sinks, under OTA). The cause was in the capacitor array. Each row's positive-side strap runs below it and its negative-side strap above it, so the outn strap above the upper C_LS row faced the sumn strap below the first Cf row, 0.75 um away over the whole array. The extraction held 10.66 fF from outn to sumn against 3.88 fF from outp to sump. Charge from a common-mode move of the outputs then reaches the two summing nodes unequally. The common-mode motion that would have to follow the held state for this to read as a pole error has not been traced, nor why the long sinks make the integrator so much more sensitive to it, because the short sinks with the same straps gave 81.19 dB.
+
+   Copies of the extracted netlist of commit 1cfcc63 were changed one way each and run through the integrator bench at tt from a scratch copy of the project (``signoff sim signoff/jasclsdelta.toml integrator --corner tt``). Averaging a coupling with its mirror image means setting both to their mean.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Netlist
+        - ``gain_db`` at tt
+      * - As extracted
+        - 75.89
+      * - cmc to von raised to the 9.07 fF of cmc to vop
+        - 75.68
+      * - Every coupling of cmc averaged with its mirror image
+        - 75.61
+      * - Every coupling of sumn and sump averaged with its mirror image
+        - 84.02
+      * - Every other coupling averaged, those of sumn and sump kept
+        - 83.82
+      * - As the row above, but outp to top_n halved to 2.38 fF and outn to top_p left at none
+        - 76.04
+      * - Every coupling averaged with its mirror image
+        - 81.79
+      * - outn to sumn and outp to sump set to 7.27 fF each
+        - 82.30
+      * - sumn and sump to vss set to 24.11 fF each
+        - 72.57
+
+   The unequal coupling of cmc to the OTA outputs is therefore harmless. Two unequal couplings cost the gain together. The first is the one from outn to sumn. The second is 4.76 fF from outp to top_n, with nothing from outn to top_p, which the same kind of strap gives where the Cs row meets the lower C_LS row. The top plate joins its summing node in phase 2. With every coupling symmetric the small held state decays by 5.9e-5 a cycle. Either coupling alone turns that into a growth of 3.9e-5 to 6.3e-5 a cycle, which still reads near 84 dB, and the two together make the state grow by 1.6e-4 a cycle. The couplings of the summing nodes to vss also differ (21.61 and 26.61 fF), in the direction that offsets part of the loss.
+
+   The first Cf row now sits 3 um further from the C_LS rows (``CF_SPACE`` in ``layout/integrator.py``), which brings outn to sumn down to 7.37 fF and adds 3 um to the cell's height. The same space between the Cs and C_LS rows as well (outp to top_n 1.47 fF) read 81.49 dB at tt and 80.12 dB at ff_hot, against 82.22 and 79.61 dB without it, which is not worth 3 um more. Two other kinds of drawing were tried at tt and not kept, because they read 74.6 to 79.6 dB. One moved the straps of alternate rows to the other side of their row, and the other also cut each strap short at the last unit that it serves. Where they balanced the couplings from the outputs into the summing nodes, they unbalanced others in the array, those of the Cs top plates among them. ``make extract`` passes with 0 shorts, and ``signoff run signoff/integrator.toml --only drc,lvs,pex`` passes. The integrator bench (``signoff sim signoff/jasclsdelta.toml integrator --corner CORNER``) gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_cold
+        - ff_hot
+      * - ``gain_db`` before (commit 1cfcc63)
+        - 75.89
+        - 81.66
+        - 73.91
+      * - ``gain_db`` with the spaced Cf rows
+        - 82.22
+        - 80.59
+        - 79.61
+      * - ``sample_error_mv`` before
+        - 0.083
+        - 0.058
+        - 0.102
+      * - ``sample_error_mv`` with the spaced Cf rows
+        - 0.073
+        - 0.058
+        - 0.0865
+      * - ``cpu_seconds`` before
+        - 59.2
+        - 64.1
+        - 73.5
+      * - ``cpu_seconds`` with the spaced Cf rows
+        - 61.1
+        - 62.8
+        - 65.7
+
+   The gain at ss_cold is set by the large held state (a pole error of 9.3e-5 a cycle), and at ff_hot by the small one, which still grows by 1.0e-4 a cycle. With every coupling of the summing nodes averaged in the new extraction, the bench read 81.55 dB at ff_hot and 80.29 dB at ss_cold, so the drawn figures are within 2 dB of what symmetric summing nodes would give.
+
 Fingers in the extraction
    Magic extracts every finger of the drawn integrator as its own transistor, 183 against 94 in the schematic, so the extracted integrator bench cost about 1.8 times the schematic's CPU time in CI. ``scripts/merge_fingers.py``, which ``make extract`` runs after the GDS, folds the fingers of each device (same model, l, gate, bulk and source and drain pair) into one transistor with the summed w, ad, as, pd and ps, and keeps every capacitor and MIM device as extracted. Both configurations simulate this netlist. The merged transistor must also carry nf, the finger count. Without it the kit's models treat the device as one finger of the whole width, and the bench read the gain 1.7 dB high. The ``integrator`` bench at tt (``signoff sim signoff/integrator.toml integrator --corner tt``, Magic's own netlist with no ``extracted`` entry) gave:
 
@@ -384,7 +451,7 @@ Fingers in the extraction
    The kit scales its process-corner threshold shift by the whole width, not the finger's, so at the outer corners a merged device is not exactly its fingers. In a DC check of 16 fingers of 8 um against one device of 128 um (pfet_01v8_lvt, l=0.5 um, 0.9 V from source to gate and to drain), the drain current with nf=16 agreed to 6 digits at tt and differed by 0.55 % at ss and 0.33 % at ff. Without nf it differed by 1.4 %, 0.33 % and 2.2 % at tt, ss and ff. The bench has not been compared at ss_cold and ff_hot.
 
 Area over the plan
-   The capacitor array is 4 columns by 5 rows of units, one kind a row (Cs, C_LS, C_LS, Cf, Cf), with both sides of each row on one centroid and the same number of edge units, and no dummies. The cell is 81.5 x 201.8 um (16,445 um2, with the halved Cg and the longer OTA sinks), over the plan's 0.1 x 0.1 mm and about 14 % over the restated 0.12 x 0.12 mm. It grew by 7.5 um in height when the OTA's output sinks were lengthened. Moving the CMFB capacitors from below the OTA into the empty middle of the feedback-switch rows would save about 11 um of height. This has not been drawn.
+   The capacitor array is 4 columns by 5 rows of units, one kind a row (Cs, C_LS, C_LS, Cf, Cf), with both sides of each row on one centroid and the same number of edge units, and no dummies. The cell is 81.5 x 204.8 um (16,690 um2, with the halved Cg, the longer OTA sinks and the spaced Cf rows), over the plan's 0.1 x 0.1 mm and about 16 % over the restated 0.12 x 0.12 mm. It grew by 7.5 um in height when the OTA's output sinks were lengthened, and by 3 um when the Cf rows were spaced off the C_LS rows. Moving the CMFB capacitors from below the OTA into the empty middle of the feedback-switch rows would save about 11 um of height. This has not been drawn.
 
 Model bench
 -----------
