@@ -457,7 +457,7 @@ Model bench
 -----------
 
 CPU time of the model bench
-   The model bench must stay within 7 CPU-minutes a corner, because the model fault reruns it at every corner, and its transistor DC run alone is as long as a ``modulator_dc`` run. Its first cut took 486.6 CPU-seconds at tt (``signoff sim signoff/jasclsdelta.toml model --corner tt``, commit 4ebee9a, other simulations running beside it), and after the charge-balance clock generator 496.5 s, of which the DC run took 438 s. The block runs were cut from 70 s to 38 s: decays of five cycles in place of eight, reltol=5e-4 in place of 2e-4 (the pole errors moved by 0.3 %), and, for a while, a supply ramp of four cycles in place of eight in the block runs alone (16 % less, the pole errors within 2 % at tt), which was taken back because the block run then stopped at ff_hot with 'Timestep too small' at the first phase edge. Three other settings were tried on the block runs and not kept: gear without a step limit read the small-state pole error 43 % low, bypass=1 moved the pole errors by 16 to 36 %, and reltol=1e-3 moved the small-state pole error by 10 % for 14 % less time. On the DC run, vntol=1e-5 changed nothing, abstol=1e-10 saved 4 %, reltol=2e-3 saved 17 % but moved the DC gain error from 0.00 to 0.43 %, and a 4.5 ns step limit saved 7 % with more latch jumps. bypass=1, which skips a device's evaluation while its terminal voltages move less than the tolerance, saved 24 % (70 % of a modulator run's time is device evaluation) and kept the first integrator within 0.16 mV of a tight run over 40 cycles, so the modulator benches use it. With it the bench took 417 CPU-seconds at tt (commit 6cd3c01, before the shorter ramp of the block runs: 352 s of them the DC run, 50 s the block runs and 14 s the model in Icarus).
+   The model bench must stay within 7 CPU-minutes a corner, because the model fault reruns it at every corner, and its transistor DC run alone is as long as a ``modulator_dc`` run. Its first cut took 486.6 CPU-seconds at tt (``signoff sim signoff/jasclsdelta.toml model --corner tt``, commit 4ebee9a, other simulations running beside it), and after the charge-balance clock generator 496.5 s, of which the DC run took 438 s. The block runs were cut from 70 s to 38 s: decays of five cycles in place of eight, reltol=5e-4 in place of 2e-4 (the pole errors moved by 0.3 %), and, for a while, a supply ramp of four cycles in place of eight in the block runs alone (16 % less, the pole errors within 2 % at tt), which was taken back because the block run then stopped at ff_hot with 'Timestep too small' at the first phase edge. Three other settings were tried on the block runs and not kept: gear without a step limit read the small-state pole error 43 % low, bypass=1 moved the pole errors by 16 to 36 %, and reltol=1e-3 moved the small-state pole error by 10 % for 14 % less time. On the DC run, vntol=1e-5 changed nothing, abstol=1e-10 saved 4 %, reltol=2e-3 saved 17 % but moved the DC gain error from 0.00 to 0.43 %, and a 4.5 ns step limit saved 7 % with more latch jumps. bypass=1, which skips a device's evaluation while its terminal voltages move less than the tolerance, saved 24 % (70 % of a modulator run's time is device evaluation) and kept the first integrator within 0.16 mV of a tight run over 40 cycles, so the modulator benches use it. With it the bench took 417 CPU-seconds at tt (commit 6cd3c01, before the shorter ramp of the block runs: 352 s of them the DC run, 50 s the block runs and 14 s the model in Icarus). After the OTA's longer sinks the block run stopped the solver at the first phase edge at ff_hot, and a 1e12 ohm shunt on every node of that deck let it run; it also cut the block run to 30 s at tt and 52 s at ff_hot. The whole bench then took 352 CPU-seconds at tt and 394 s at ff_hot (commit e7cfd85, ``signoff sim``), of which the DC run took about 310 and 330 s.
 
 Noise estimate and the OTA's flicker noise
    The first noise estimate referred the differential output noise of the frozen integrating network to the input through the gain from the references, which counted the OTA's own noise three times over (the noise gain of 1.5 against a signal gain of 0.5), while a switched-capacitor integrator passes low-frequency OTA noise to the input at a gain of about one. The bench now takes the noise across both feedback capacitors, whose charge the integrator keeps, and cross-checks the in-band part against the OTA's input-referred noise (within 10 % at tt). At tt the in-band noise was then 1.07e-9 V^2 from the OTA's flicker noise, 3.9e-10 V^2 folded from the wideband part and 1.3e-10 V^2 of kT/C, seven times the plan's budget for the OTA. A first change of device sizes one at a time in the noise deck pointed at the PMOS folding sources (W=256, L=1 cut the in-band output noise from 16.2 to 4.4 uV), but that run left their reference device at L=0.5, which cut the sources' current from 88 to 48 uA and starved the output sinks. With the currents kept, each device's share showed the NMOS output sinks at 93 % of the total. The OTA note above gives the change that was made.
