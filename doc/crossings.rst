@@ -4,7 +4,7 @@ Crossings
 Each block's bench was run at the corners below, which lie outside the three corners of CI,
 on the netlists that the modulator's configuration simulates (the drawn integrator from its
 extraction, the other blocks on the schematic). The table was written by ``scripts/crossings.py``
-from a run of commit c3648af (``make crossings``). Generated file: rerun the script to change it.
+from a run of commit 98d5dfb (``make crossings``). Generated file: rerun the script to change it.
 
 .. list-table::
    :header-rows: 1
@@ -68,27 +68,27 @@ from a run of commit c3648af (``make crossings``). Generated file: rerun the scr
      - ss_hot_low
      - clockgen_gap
      - met
-     - 3.1923
+     - 3.3524
    * - clockgen
      - ss_hot_low
      - clockgen_estimation
      - met
-     - 76.313
+     - 81.958
    * - clockgen
      - ss_hot_low
      - clockgen_bottom_plate
      - met
-     - 1.2547
+     - 1.3146
    * - clockgen
      - ss_hot_low
      - clockgen_edge
      - met
-     - 0.787763
+     - 0.794687
    * - clockgen
      - ss_hot_low
      - clockgen_subphase_order
      - met
-     - 3.5883
+     - 1.6666
    * - clockgen
      - ss_hot_low
      - clockgen_cls_off
@@ -98,294 +98,294 @@ from a run of commit c3648af (``make crossings``). Generated file: rerun the scr
      - ff_hot_low
      - clockgen_gap
      - met
-     - 3.3979
+     - 3.4452
    * - clockgen
      - ff_hot_low
      - clockgen_estimation
-     - missed
-     - 67.411
+     - met
+     - 80.669
    * - clockgen
      - ff_hot_low
      - clockgen_bottom_plate
      - met
-     - 1.3067
+     - 1.382
    * - clockgen
      - ff_hot_low
      - clockgen_edge
      - met
-     - 0.639528
+     - 0.614181
    * - clockgen
      - ff_hot_low
      - clockgen_subphase_order
      - met
-     - 2.6198
+     - 1.1802
    * - clockgen
      - ff_hot_low
+     - clockgen_cls_off
+     - met
+     - 0.999996
+   * - clockgen
+     - ff_cold_high
+     - clockgen_gap
+     - met
+     - 3.9955
+   * - clockgen
+     - ff_cold_high
+     - clockgen_estimation
+     - met
+     - 80.042
+   * - clockgen
+     - ff_cold_high
+     - clockgen_bottom_plate
+     - met
+     - 1.8446
+   * - clockgen
+     - ff_cold_high
+     - clockgen_edge
+     - met
+     - 0.499314
+   * - clockgen
+     - ff_cold_high
+     - clockgen_subphase_order
+     - met
+     - 0.8158
+   * - clockgen
+     - ff_cold_high
+     - clockgen_cls_off
+     - met
+     - 0.99999
+   * - clockgen
+     - ss_passives_low
+     - clockgen_gap
+     - met
+     - 3.2662
+   * - clockgen
+     - ss_passives_low
+     - clockgen_estimation
+     - met
+     - 81.15
+   * - clockgen
+     - ss_passives_low
+     - clockgen_bottom_plate
+     - met
+     - 1.2274
+   * - clockgen
+     - ss_passives_low
+     - clockgen_edge
+     - met
+     - 0.886358
+   * - clockgen
+     - ss_passives_low
+     - clockgen_subphase_order
+     - met
+     - 1.6103
+   * - clockgen
+     - ss_passives_low
      - clockgen_cls_off
      - met
      - 0.999993
    * - clockgen
-     - ff_cold_high
-     - clockgen_gap
-     - met
-     - 3.8523
-   * - clockgen
-     - ff_cold_high
-     - clockgen_estimation
-     - met
-     - 92.3744
-   * - clockgen
-     - ff_cold_high
-     - clockgen_bottom_plate
-     - met
-     - 1.7299
-   * - clockgen
-     - ff_cold_high
-     - clockgen_edge
-     - met
-     - 0.516082
-   * - clockgen
-     - ff_cold_high
-     - clockgen_subphase_order
-     - met
-     - 1.8809
-   * - clockgen
-     - ff_cold_high
-     - clockgen_cls_off
-     - met
-     - 0.999996
-   * - clockgen
-     - ss_passives_low
-     - clockgen_gap
-     - met
-     - 3.1762
-   * - clockgen
-     - ss_passives_low
-     - clockgen_estimation
-     - met
-     - 72.9542
-   * - clockgen
-     - ss_passives_low
-     - clockgen_bottom_plate
-     - met
-     - 1.1734
-   * - clockgen
-     - ss_passives_low
-     - clockgen_edge
-     - met
-     - 0.872691
-   * - clockgen
-     - ss_passives_low
-     - clockgen_subphase_order
-     - met
-     - 3.7546
-   * - clockgen
-     - ss_passives_low
-     - clockgen_cls_off
-     - met
-     - 0.999996
-   * - clockgen
      - ff_passives_high
      - clockgen_gap
      - met
-     - 4.7311
+     - 4.902
    * - clockgen
      - ff_passives_high
      - clockgen_estimation
      - met
-     - 95.8037
+     - 81.525
    * - clockgen
      - ff_passives_high
      - clockgen_bottom_plate
      - met
-     - 2.048
+     - 2.209
    * - clockgen
      - ff_passives_high
      - clockgen_edge
      - met
-     - 0.519911
+     - 0.524685
    * - clockgen
      - ff_passives_high
      - clockgen_subphase_order
      - met
-     - 2.051
+     - 0.8933
    * - clockgen
      - ff_passives_high
      - clockgen_cls_off
      - met
-     - 0.999992
+     - 1
    * - resonator
      - ss_hot_low
      - resonator_coefficient
      - met
-     - 0.00173619
+     - 0.000974493
    * - resonator
      - ff_hot_low
      - resonator_coefficient
      - met
-     - 0.00173716
+     - 0.000977513
    * - resonator
      - ff_cold_high
      - resonator_coefficient
      - met
-     - 0.00173964
+     - 0.000978993
    * - resonator
      - ss_passives_low
      - resonator_coefficient
      - met
-     - 0.00155664
+     - 0.00089998
    * - resonator
      - ff_passives_high
      - resonator_coefficient
      - met
-     - 0.00193514
+     - 0.00107095
    * - ota_loop
      - ss_hot_low
      - ota_phase_margin
      - met
-     - 104.203
+     - 104.193
    * - ota_loop
      - ss_hot_low
      - ota_cm_phase_margin
      - met
-     - 118.556
+     - 99.8385
    * - ota_loop
      - ss_hot_low
      - ota_startup
      - met
-     - 6
+     - 8
    * - ota_loop
      - ss_hot_low
      - ota_hold_phase_margin
      - met
-     - 67.2462
+     - 67.331
    * - ota_loop
      - ff_hot_low
      - ota_phase_margin
      - met
-     - 97.2523
+     - 97.247
    * - ota_loop
      - ff_hot_low
      - ota_cm_phase_margin
      - met
-     - 110.062
+     - 94.4204
    * - ota_loop
      - ff_hot_low
      - ota_startup
      - met
-     - 5
+     - 8
    * - ota_loop
      - ff_hot_low
      - ota_hold_phase_margin
      - met
-     - 78.0183
+     - 78.052
    * - ota_loop
      - ff_cold_high
      - ota_phase_margin
      - met
-     - 94.2781
+     - 94.271
    * - ota_loop
      - ff_cold_high
      - ota_cm_phase_margin
      - met
-     - 98.2828
+     - 91.0866
    * - ota_loop
      - ff_cold_high
      - ota_startup
      - met
-     - 6
+     - 9
    * - ota_loop
      - ff_cold_high
      - ota_hold_phase_margin
      - met
-     - 80.5528
+     - 80.5805
    * - ota_loop
      - ss_passives_low
      - ota_phase_margin
      - met
-     - 86.5562
+     - 86.8676
    * - ota_loop
      - ss_passives_low
      - ota_cm_phase_margin
      - met
-     - 99.6449
+     - 109.692
    * - ota_loop
      - ss_passives_low
      - ota_startup
      - met
-     - 7
+     - 14
    * - ota_loop
      - ss_passives_low
      - ota_hold_phase_margin
      - met
-     - 50.4575
+     - 50.7135
    * - ota_loop
      - ff_passives_high
      - ota_phase_margin
      - met
-     - 94.4964
+     - 94.491
    * - ota_loop
      - ff_passives_high
      - ota_cm_phase_margin
      - met
-     - 101.927
+     - 91.961
    * - ota_loop
      - ff_passives_high
      - ota_startup
      - met
-     - 7
+     - 9
    * - ota_loop
      - ff_passives_high
      - ota_hold_phase_margin
      - met
-     - 83.0563
+     - 83.0665
    * - integrator
      - ss_hot_low
      - integrator_gain
      - met
-     - 72.3541
+     - 72.5539
    * - integrator
      - ss_hot_low
      - integrator_sample_error
      - met
-     - 0.078
+     - 0.098
    * - integrator
      - ff_hot_low
      - integrator_gain
      - met
-     - 71.4075
+     - 71.5339
    * - integrator
      - ff_hot_low
      - integrator_sample_error
      - met
-     - 0.0885
+     - 0.1418
    * - integrator
      - ff_cold_high
      - integrator_gain
      - met
-     - 87.417
+     - 79.6601
    * - integrator
      - ff_cold_high
      - integrator_sample_error
      - met
-     - 0.027
+     - 0.048
    * - integrator
      - ss_passives_low
      - integrator_gain
      - met
-     - 79.1896
+     - 80.7979
    * - integrator
      - ss_passives_low
      - integrator_sample_error
      - met
-     - 0.05
+     - 0.20775
    * - integrator
      - ff_passives_high
      - integrator_gain
      - met
-     - 79.4132
+     - 83.5048
    * - integrator
      - ff_passives_high
      - integrator_sample_error
      - met
-     - 0.046
+     - 0.056
