@@ -5,8 +5,9 @@
 * The gap is its widest (4.46 ns at ff_hot), which takes the most from both phases, and the
 * bottom-plate delay its longest (1.81 ns at ss_cold), which leaves the least margin before
 * the other phase rises. t_e is its longest (83.8 ns at ff_hot), because that shortens the
-* level-shift subphase. At tt, t_e of 96.8 ns read 3.2 dB (schematic) and 5.5 dB (extracted)
-* less integrator gain than 73.8 ns.
+* level-shift subphase. On the earlier ramp-to-threshold generator, t_e of 96.8 ns read 3.2 dB
+* (schematic) and 5.5 dB (extracted) less integrator gain at tt than 73.8 ns; on this one, 94.8
+* and 83.8 ns gave the same extracted gain within 0.03 dB.
 .param gap=4.46n bottom=1.81n te=83.8n edge=0.2n
 
 * Offsets from the clock's mid-point at the later of its two edges, at tt on the same commit:

@@ -111,13 +111,14 @@ xdumpa dump_s discharge_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.243
 xdumpb sink discharge_b dump_s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ switch only, the sink sets the current
 
 * Ramp a, phase 1
-* The latch holds the end of the subphase, because the ramp climbs back through the
-* threshold within the same phase.
+* The latch holds the end of the subphase until the other phase resets it, because the
+* discharge stops with the ramp at the detector's threshold, where the detector alone would
+* hover. The ramp is charged again only in the other phase.
 xfeeda ra sub feed vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ switch only, the charger sets the current
 xdraina ra discharge_a sink vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch only, the sink sets the current
 xcrampa ra vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ about 0.17 pF, sets only the swing, small enough for the first discharge after power-up
 xtripa trip_a ra vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ detector, its threshold drops out of t_e
-xtriploada trip_a pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ detector load, a quarter of the sink's current
+xtriploada trip_a pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ detector load, one unit, a fifth of the sink's current
 xdonebana doneb_a trip_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xdonebanb doneb_a done_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xdonebapa doneb_a_s trip_a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pair at twice the width
@@ -136,7 +137,7 @@ xfeedb rb subb feed vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 xdrainb rb discharge_b sink vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch only, the sink sets the current
 xcrampb rb vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ about 0.17 pF, sets only the swing, small enough for the first discharge after power-up
 xtripb trip_b rb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ detector, its threshold drops out of t_e
-xtriploadb trip_b pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ detector load, a quarter of the sink's current
+xtriploadb trip_b pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ detector load, one unit, a fifth of the sink's current
 xdonebbna doneb_b trip_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xdonebbnb doneb_b done_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xdonebbpa doneb_b_s trip_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pair at twice the width

@@ -469,7 +469,7 @@ Full scale of the dynamic range
    The model runner first took full scale as the largest level at which neither state reaches its swing limit and the SNDR stays within 6 dB of its -6 dBFS figure. That gave -2 dBFS at tt and a dynamic range of 76.05 dB, which no change of the noise could lift above 78 dB, because the noiseless loop's floor alone leaves 77.1 dB against -2 dBFS. The SNDR criterion measures overload distortion, not stability. The datasheet now defines the dynamic range in the usual way for audio converters, against the 0 dBFS sine (0.32 V^2) when the loop still follows it (output tone within 0.5 dB of the input), and the model bench prints the level that it used. At 0 dBFS the second integrator reaches its limit and the loop stays bounded.
 
 Replay of the DC run on the model
-   The model replays the transistor DC run from empty states, with the same 200 cycles at +0.25 FS and 200 at -0.25 FS after the supply ramp. The bitstreams already differ at the first cycle, because the transistor integrators integrate through the supply ramp (phase 2 holds while the clock is still), so they start the first clocked cycle away from zero. The DC gains still agree within 0.06 to 0.19 % over the three corners (``signoff sim ... model``), inside the row's 0.3 %, because the estimator's own error stays near its 0.062 % step for both.
+   The model replays the transistor DC run from empty states, with the same 200 cycles at +0.25 FS and 200 at -0.25 FS after the supply ramp. The bitstreams already differ at the first cycle, because the transistor integrators integrate through the supply ramp (phase 2 holds while the clock is still), so they start the first clocked cycle away from zero. The DC gains still agree within 0.19 % at tt and 0.00 % at ss_cold and ff_hot in the ``.ci/run`` of commit 9b1372a, inside the row's 0.3 %, because the estimator's own error stays near its 0.062 % step for both.
 
 Closed since the first cut
 --------------------------
