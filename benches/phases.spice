@@ -1,6 +1,6 @@
 * Ideal phase sources
 
-* Time every corner alike, at the edges that leave the integrators the least room.
+* Time every corner alike.
 * The figures are the clock generator bench's at the sign-off corners on commit 9e00103.
 * The gap is its widest (4.46 ns at ff_hot), which takes the most from both phases, and the
 * bottom-plate delay its longest (1.81 ns at ss_cold), which leaves the least margin before

@@ -11,7 +11,7 @@ Two cascaded integrators with feedback (CIFB) sample on 1 pF and integrate on 2 
     y2[n+1] = y2[n] + 0.5 (y1[n] - v[n])
     v[n]    = sign(y2[n])
 
-Each integrator splits both clock phases into an estimation subphase and a level-shift subphase (correlated level shifting, CLS). In the estimation subphase the OTA drives the output directly while a 2 pF CLS capacitor tracks it. In the level-shift subphase that capacitor sits in series with the OTA output, so the OTA finishes the settling with its output near mid-supply, where its gain is highest. A folded-cascode OTA of about 41 dB then behaves as an integrator with a pole error near 80 dB. You can turn CLS off with ``cls_off`` to compare.
+Each integrator splits both clock phases into an estimation subphase and a level-shift subphase (correlated level shifting, CLS). In the estimation subphase the OTA drives the output directly while a 2 pF CLS capacitor tracks it. In the level-shift subphase that capacitor sits in series with the OTA output, so the OTA finishes the settling with its output near mid-supply, where its gain is highest. A folded-cascode OTA of about 41 dB then behaves as an integrator with an effective gain above the specification's 60 dB. You can turn CLS off with ``cls_off`` to compare.
 
 Pins
 ----
@@ -83,7 +83,7 @@ With ``dc_test`` high the first integrator samples its own references in place o
 Performance
 -----------
 
-tt is 1.8 V and 27 C, ss_cold the slow process at 1.62 V and -40 C with resistors and capacitors high, and ff_hot the fast process at 1.98 V and 85 C with resistors and capacitors low. Rows with mismatch run three fixed-seed samples at each corner. The integrator benches drive the drawn integrator from ideal phase sources timed at the clock generator's widest gap, longest bottom-plate delay and longest estimation subphase, and load it with a second drawn integrator.
+tt is 1.8 V and 27 C, ss_cold the slow process at 1.62 V and -40 C with resistors and capacitors high, and ff_hot the fast process at 1.98 V and 85 C with resistors and capacitors low. Rows with mismatch run three fixed-seed samples at each corner. The integrator benches drive the drawn integrator from ideal phase sources timed at the clock generator's widest gap, longest bottom-plate delay and longest estimation subphase, and load it with a second drawn integrator. The integrator figures hold for these ideal phases. The clock generator's own phases give a lower gain, so they are not a worst case.
 
 .. include:: results.rst
 
@@ -102,7 +102,7 @@ SNDR and HD3
    A Hann-windowed FFT of 65,536 model cycles after 1,024 settling cycles, with a tone on the odd FFT bin nearest 1 kHz at -6 dBFS. Noise is summed from bin 3 to 20 kHz without the tone's bins, and HD3 is the third harmonic's bins against the tone's.
 
 Dynamic range
-   The power of the 0 dBFS sine (0.8 V peak, 0.32 V^2 differential) over the in-band noise with a -60 dBFS tone, averaged over four noise seeds and two tone bins (the two odd bins nearest 1 kHz), as audio converters define it. The model bench also checks that the loop still follows a 0 dBFS input (output tone within 0.5 dB of the input level) and would fall back to the largest level from 0 to -6 dBFS that it follows. At 0 dBFS the second integrator reaches its output limit, and the SNDR there is that of an overloaded loop. The second integrator's limit is taken equal to the first's, which the block runs measure, because both are the same drawn cell.
+   The power of the 0 dBFS sine (0.8 V peak, 0.32 V^2 differential) over the in-band noise with a -60 dBFS tone, averaged over four noise seeds and two tone bins (the two odd bins nearest 1 kHz), as audio converters define it. The model bench also checks that the loop still follows a 0 dBFS input (output tone within 0.5 dB of the input level) and would fall back to the largest level from 0 to -6 dBFS that it follows. At 0 dBFS the second integrator reaches its output limit, and the SNDR there is that of an overloaded loop. The second integrator's limit is taken equal to the first's, which the block runs measure, because both are the same drawn cell. The model has no input offset. An untrimmed input offset of the size reported in the results can move the loop's idle tones into the band and lower the dynamic range of a part below the table's figure.
 
 Noise
    ngspice has no periodic noise analysis, so the circuit noise is an estimate. The model bench runs .noise on the first integrator frozen in the level-shift subphase of its integrating phase (OTA on the schematic, switches on), takes the noise across both feedback capacitors, whose charge the integrator keeps, and refers it to the input through the gain from the references. The part above 20 kHz is sampled once a cycle and folds into the band, the part in the band (mostly the OTA's flicker noise) lies there as it is, and the sampling capacitors' kT/C of phase 1 is added. The model draws white noise of the same in-band power from fixed seeds.

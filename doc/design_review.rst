@@ -189,3 +189,21 @@ Three changes were read by one reviewer after they had been built and before CI:
      - The dynamic range is defined against the 0 dBFS sine outright, as audio converters define it, and the tracking check only guards a loop that no longer follows its input.
      - The datasheet's definitions; ``tests/test_model_run.py``.
 
+
+Fifth review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - The ideal-phase integrator gain was called a worst case, though the clock generator's phases give less. The dynamic range did not say the model has no input offset.
+     - Minor
+     - Qualified in the datasheet and results table.
+     - No run.
