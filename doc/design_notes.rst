@@ -479,3 +479,5 @@ DC gain over mismatch at ff_hot
 
 SR latch jumps that remain
    The post script of ``modulator_dc`` prints ``latch_jumps``, the changes of the SR latch while the comparator's clock is low. In the same CI run four of the ten runs showed 2 to 13 of them (13 in ff_hot sample 2). Reading their times from the tables, all but one came in the first nanosecond after the rising clock edge, with the comparator clock still at 0 V, and one in the middle of phase 2. Both set inputs are high then. The first of the 13 in ff_hot sample 2 (cycle 2, 4.0041 us) was rerun from the start of that run's deck to 6 ns past the edge, once with the bench's settings and once with reltol=1e-5 and a 0.05 ns step limit (203 s), saving the comparator's outputs, set inputs, latch nodes, the phases and the hold node. With the bench's settings q fell from 1.98 V to 0.27 V in one 0.24 ns step as the clock rose, 0.6 ns before the comparator's clock, with both set inputs at 1.98 V. With the tight settings q held through the clock edge, and the comparator's evaluation then cleared it at 4.0050 us, the same decision that the bench's run reached. The jumps at the clock edge are therefore solver jumps on the bistable latch, and they reach nothing, because the comparator's decision overwrites the latch before p1 rises and the hold gate turns on. The one change in the middle of phase 2 has not been rerun. In the CI run of commit 9f6720a (trtol=20, 3 ns steps, rebuilt clock generator) seven of the ten runs showed 2 to 54 such changes, most at 0.68 to 0.72 of a cycle, where the ramp detector ends phase 2's estimation subphase, and a few at the clock edge. The first one of ff_hot sample 1 (cycle 8.683) was rerun from the start of that run's deck to cycle 8.75, with the bench's settings and with reltol=1e-5 and a 0.05 ns step limit (about 6 CPU-minutes), saving the latch, its set inputs, the comparator clock, the hold node, trk, ser, the detector and both ramps. The tight run has no such change, the held bits at the end of every p1 are the same in both runs, and the first integrator's state at the end of every cycle agrees within 0.2 mV. In the CI run of commit 338cec0 (trtol=25) nine of the ten runs showed 1 to 12 such changes, none of them with an unstable cycle. The tight run also showed that the bench's settings place the end of the estimation subphase up to 4.5 ns early (68.8 to 71.7 ns against 73.3 ns in phase 1, 265.0 to 268.2 ns against 268.8 ns into the cycle in phase 2), because the slow ramps cross the detector's threshold within a few long steps. trtol=7 with 2 ns steps, the earlier setting, places it up to 1.4 ns early, at about 1.6 times the Newton iterations of the bench's settings. A t_e 6 % short gives the OTA more of the level-shift subphase, and the held bits and integrator states above show that no figure moved with it. The subphase latches of the clock generator are bistable too and are not counted by any figure, so a run that shows unexpected CLS timing must be checked against a tighter rerun of its window.
+
+   In the CI run of commit 1fe9d03, whose figures equal those of 9b1372a in the results table, ff_hot sample 3 changed q and dout together at cycles 11.217 and 279.217, each in one 3 ns step with the comparator's clock high, about 85 ns into phase 1. At cycle 11 that is the step in which trk fell at the end of the estimation subphase, and the comparator's outputs swapped rails in it. Neither ``latch_jumps`` (comparator clock low) nor ``unstable_cycles`` (from 0.5625 of a period on) counts a change there, and the second one lies inside the sinc2 window of the negative run. That run's deck was rerun to cycle 11.45 three times, saving the comparator's outputs, set inputs and tail, the latch, the hold node, p1, trk and the second integrator's outputs: with the bench's settings, with a 1 ns step limit, trtol=7 and bypass=0, and with reltol=1e-5, trtol=1 and a 0.1 ns step limit. Only the bench's settings flipped the latch at cycle 11. The whole deck with the middle settings (1,086 s of analysis, run outside signoff) read a gain error of 0.00 % and an offset of -0.216 %, against 0.0617 % and -0.201 % in the CI run, with no such change and no latch jump. That sample's figure in the CI run therefore rests on two solver jumps, and it moves by one step of 0.0617 % without them, inside the 1 % limit.
