@@ -25,6 +25,7 @@ vdct dct_s 0 0
 * for about 24 % less CPU time. On the charge-balance clock generator, over 40 cycles at tt, the
 * first integrator stayed within 0.16 mV of a run at reltol=1e-4 and 0.5 ns until the first bit
 * that parted (cycle 9 for both), against 0.34 mV without bypass.
+* The model bench edits the sequence and trtol lines of this deck for its own DC run.
 .param max_step=3n
 .option klu method=gear trtol=25 bypass=1
 .tran {period/8} {tstop} 0 {max_step}

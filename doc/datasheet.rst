@@ -110,7 +110,7 @@ Noise
 The model
 ~~~~~~~~~
 
-The real-number model (``model/modulator.sv``) updates both integrators once a clock with the loop above plus each integrator's pole error (taken at held states of 0.1 and 0.55 V per side and interpolated on the state), coefficient, output swing limit and input-referred noise, and the DC test input. The model bench takes every one of these from block runs at its own corner: a short transient of four drawn integrators (two decays for the first integrator's pole errors, one for the second's, a run to the output limit, a coefficient step and the resonator step that gives g with its sign) and the .noise run above. It then simulates the whole modulator on transistors through the DC-gain sequence, replays that sequence on the model from empty states, and prints both DC gains and their difference.
+The real-number model (``model/modulator.sv``) updates both integrators once a clock with the loop above plus each integrator's pole error (taken at held states of 0.1 and 0.55 V per side and interpolated on the state), coefficient, output swing limit and input-referred noise, and the DC test input. The model bench takes every one of these from block runs at its own corner: a short transient of four drawn integrators (two decays for the first integrator's pole errors, one for the second's, a run to the output limit, a coefficient step and the resonator step that gives g with its sign) and the .noise run above. It then simulates the whole modulator on transistors through the DC-gain sequence with 20 settling cycles a level in place of 40 (368 cycles), replays that sequence on the model from empty states, and prints both DC gains and their difference.
 
 Plots
 ~~~~~

@@ -459,6 +459,46 @@ Model bench
 CPU time of the model bench
    The model bench must stay within 7 CPU-minutes a corner, because the model fault reruns it at every corner, and its transistor DC run alone is as long as a ``modulator_dc`` run. Its first cut took 486.6 CPU-seconds at tt (``signoff sim signoff/jasclsdelta.toml model --corner tt``, commit 4ebee9a, other simulations running beside it), and after the charge-balance clock generator 496.5 s, of which the DC run took 438 s. The block runs were cut from 70 s to 38 s: decays of five cycles in place of eight, reltol=5e-4 in place of 2e-4 (the pole errors moved by 0.3 %), and, for a while, a supply ramp of four cycles in place of eight in the block runs alone (16 % less, the pole errors within 2 % at tt), which was taken back because the block run then stopped at ff_hot with 'Timestep too small' at the first phase edge. Three other settings were tried on the block runs and not kept: gear without a step limit read the small-state pole error 43 % low, bypass=1 moved the pole errors by 16 to 36 %, and reltol=1e-3 moved the small-state pole error by 10 % for 14 % less time. On the DC run, vntol=1e-5 changed nothing, abstol=1e-10 saved 4 %, reltol=2e-3 saved 17 % but moved the DC gain error from 0.00 to 0.43 %, and a 4.5 ns step limit saved 7 % with more latch jumps. bypass=1, which skips a device's evaluation while its terminal voltages move less than the tolerance, saved 24 % (70 % of a modulator run's time is device evaluation) and kept the first integrator within 0.16 mV of a tight run over 40 cycles, so the modulator benches use it. With it the bench took 417 CPU-seconds at tt (commit 6cd3c01, before the shorter ramp of the block runs: 352 s of them the DC run, 50 s the block runs and 14 s the model in Icarus). After the OTA's longer sinks the block run stopped the solver at the first phase edge at ff_hot, and a 1e12 ohm shunt on every node of that deck let it run; it also cut the block run to 30 s at tt and 52 s at ff_hot. The whole bench then took 352 CPU-seconds at tt and 394 s at ff_hot (commit e7cfd85, ``signoff sim``), of which the DC run took about 310 and 330 s.
 
+   The CI runs of commits 1fe9d03 and b98fbac missed that budget with the same benches. In the run of b98fbac the model bench took 380 to 398 CPU-seconds in the spec runs and 425 to 448 s in the model fault's reruns, and in the run of 1fe9d03 428 to 496 s. The same 40-cycle deck took 36 s on one day and 41 to 50 s alone on the next, so the CPU time that CI prints moves by 15 to 40 % with the host's load, and the bench needs a margin of that size. The DC run is about 85 % of the bench. The attempts below were made on that run's decks from the CI run of 1fe9d03, rerun by hand outside signoff, six at a time. Iterations are ngspice's transient iteration counts, which repeat exactly from run to run. A decision change is a change of ``dout`` later than 0.05 of a cycle after the rising clock edge, where no decision is made. The CI's own 3 ns runs had none.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change to the DC run
+        - Newton iterations against the bench's settings
+        - Run
+        - Result
+      * - Step limit 6 ns in place of 3 ns
+        - -16 % at tt, -14 % at ss_cold (first 40 cycles)
+        - Whole runs at the three corners, with and without the model fault
+        - Not taken. Decisions changed 82 to 96 ns after the rising clock edge, where the estimation subphase ends, in five of the six runs (nine times in one), and once near the end of the phase
+      * - Step limit 8 ns
+        - -22 % at tt, -17 % at ss_cold (first 40 cycles)
+        - The same six runs
+        - Not taken. The same decision changes in all six runs, and up to 27 latch jumps at ff_hot
+      * - Step limit 4 ns with trtol=30
+        - -13 % at tt, -23 % at ss_cold (first 40 cycles)
+        - The same six runs
+        - Not taken. One decision change in each ss_cold run
+      * - trtol=35 with a 6 or 8 ns limit
+        - -21 to -33 % (first 40 cycles)
+        - The same six runs for each
+        - Not taken. The decision changes of the longer limits at ss_cold and ff_hot, the DC gain at tt three estimator steps (0.185 %) higher in both, and a least-squares fit of the first integrator's update over 40 cycles at tt put its input-to-DAC ratio 0.1 to 0.16 % above a run at reltol=1e-4 and 0.5 ns, against 0.04 % with the bench's settings
+      * - Clock as a behavioural trapezoid, which sets no breakpoints
+        - -25 % at tt (first 40 cycles)
+        - 40 cycles at tt
+        - Not taken. Without the breakpoints the edges were stepped over, and the second integrator's fitted coefficient moved by 0.6 %
+      * - trtol=30 with the 3 ns limit
+        - -3.7, -16.3 and -8.1 % at tt, ss_cold and ff_hot (whole runs)
+        - Whole runs at the three corners
+        - Taken. DC gains within two estimator steps of the bench's settings, no decision change, latch jump or unstable cycle
+      * - 20 settling cycles a level in place of 40 (368 cycles in place of 408)
+        - -10 %
+        - The agreement recomputed from the recorded runs with 20 settling cycles
+        - Taken. The OTAs' output common mode settles within 2 mV 9 to 12 cycles after the first clock edge (``ota_loop`` in the CI run of 1fe9d03). Over the 24 recorded runs without the fault the agreement read 0 to 0.247 % with 40 settling cycles and 0 to 0.185 % with 20
+
+   With the two changes taken the model bench took 376 CPU-seconds at tt alone (``signoff sim signoff/jasclsdelta.toml model --corner tt`` on the same day as the 50 s deck), of which 313 s were the DC run. The modulator_dc bench keeps its own sequence and settings, because its rows judge the DC gain itself.
+
 Noise estimate and the OTA's flicker noise
    The first noise estimate referred the differential output noise of the frozen integrating network to the input through the gain from the references, which counted the OTA's own noise three times over (the noise gain of 1.5 against a signal gain of 0.5), while a switched-capacitor integrator passes low-frequency OTA noise to the input at a gain of about one. The bench now takes the noise across both feedback capacitors, whose charge the integrator keeps, and cross-checks the in-band part against the OTA's input-referred noise (within 10 % at tt). At tt the in-band noise was then 1.07e-9 V^2 from the OTA's flicker noise, 3.9e-10 V^2 folded from the wideband part and 1.3e-10 V^2 of kT/C, seven times the plan's budget for the OTA. A first change of device sizes one at a time in the noise deck pointed at the PMOS folding sources (W=256, L=1 cut the in-band output noise from 16.2 to 4.4 uV), but that run left their reference device at L=0.5, which cut the sources' current from 88 to 48 uA and starved the output sinks. With the currents kept, each device's share showed the NMOS output sinks at 93 % of the total. The OTA note above gives the change that was made.
 
@@ -469,7 +509,7 @@ Full scale of the dynamic range
    The model runner first took full scale as the largest level at which neither state reaches its swing limit and the SNDR stays within 6 dB of its -6 dBFS figure. That gave -2 dBFS at tt and a dynamic range of 76.05 dB, which no change of the noise could lift above 78 dB, because the noiseless loop's floor alone leaves 77.1 dB against -2 dBFS. The SNDR criterion measures overload distortion, not stability. The datasheet now defines the dynamic range in the usual way for audio converters, against the 0 dBFS sine (0.32 V^2) when the loop still follows it (output tone within 0.5 dB of the input), and the model bench prints the level that it used. At 0 dBFS the second integrator reaches its limit and the loop stays bounded.
 
 Replay of the DC run on the model
-   The model replays the transistor DC run from empty states, with the same 200 cycles at +0.25 FS and 200 at -0.25 FS after the supply ramp. The bitstreams already differ at the first cycle, because the transistor integrators integrate through the supply ramp (phase 2 holds while the clock is still), so they start the first clocked cycle away from zero. The DC gains still agree within 0.19 % at tt and 0.00 % at ss_cold and ff_hot in the ``.ci/run`` of commit 9b1372a, inside the row's 0.3 %, because the estimator's own error stays near its 0.062 % step for both.
+   The model replays the transistor DC run from empty states, with the same 180 cycles at +0.25 FS and 180 at -0.25 FS after the supply ramp. The bitstreams already differ at the first cycle, because the transistor integrators integrate through the supply ramp (phase 2 holds while the clock is still), so they start the first clocked cycle away from zero. The DC gains still agree within 0.19 % at tt and 0.00 % at ss_cold and ff_hot in the ``.ci/run`` of commit 9b1372a, inside the row's 0.3 %, because the estimator's own error stays near its 0.062 % step for both.
 
 Closed since the first cut
 --------------------------

@@ -121,7 +121,7 @@ The third review was made on the first cut on transistors and on the plan for th
    * - 15
      - The model bench and its fault cost more than the budget first allowed.
      - Critical
-     - 180 CPU-minutes in all and 7 a model bench run. The block runs are one short transient of four integrators (38 CPU-seconds at tt) and one .noise run, and the modulator benches bypass quiet devices (24 % less time). The DC run remains the bulk of the bench (design notes).
+     - 180 CPU-minutes in all and 7 a model bench run. The block runs are one short transient of four integrators (38 CPU-seconds at tt) and one .noise run, and the modulator benches bypass quiet devices (24 % less time). The DC run remains the bulk of the bench, so it settles 20 cycles a level and takes trtol=30 (design notes).
      - ``.ci/run`` prints each model run's CPU time and fails one over 7 CPU-minutes.
    * - 16
      - Driving the counter with each corner's parameters would rerun the block simulations of all three corners in a bench with no corners.

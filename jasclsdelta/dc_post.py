@@ -14,7 +14,7 @@ CLOCK, DATA, INPUT, SCALE = "v(clk)", "v(dout)", "xin", "fs"
 LATCH, LATCH_CLOCK = "v(xmod.q)", "v(xmod.cmp)"
 
 
-def level_runs(path, vdd):
+def level_runs(path, vdd, settle=SETTLE_CYCLES):
     """Bits of the +x run and of the -x run after it, their levels and the unstable cycles."""
     table = read_table(path, [CLOCK, DATA, INPUT, SCALE])
     bits, levels = sample_cycles(table, CLOCK, DATA, vdd, select=INPUT)
@@ -25,7 +25,7 @@ def level_runs(path, vdd):
 
     # find the positive run and the negative run after it
     runs = segments(levels, 0.05)
-    needed = SETTLE_CYCLES + len(weights())
+    needed = settle + len(weights())
     for index in range(len(runs) - 1):
         (sign_a, first_a, length_a), (sign_b, first_b, length_b) = runs[index], runs[index + 1]
         if sign_a == 1 and sign_b == -1:

@@ -13,7 +13,7 @@ import numpy as np
 from jasclsdelta import dc_post
 from jasclsdelta.bitstream import MeasurementError
 from jasclsdelta.model_run import Parameters, run_all, simulate
-from jasclsdelta.sinc2 import dc_gain, resolution
+from jasclsdelta.sinc2 import dc_gain, resolution, weights
 
 FULL_SCALE = 0.8
 OSR = 64
@@ -26,10 +26,22 @@ NOISE_DECK = "benches/model_noise.spice"
 DC_DECK = "benches/modulator_dc.spice"
 SCHEMATIC_CELLS = ["sampling_branch", "comparator", "clockgen", "ota", "cls_feedback"]
 
-# transistor DC run: the same sequence as the modulator_dc bench
+# transistor DC run, which the model replays
 RAMP_CYCLES = 8
-LEVEL_CYCLES = 200
+SETTLE_CYCLES = 20
+LEVEL_CYCLES = SETTLE_CYCLES + len(weights())
 LEVEL = 0.25
+
+# Shorten the modulator_dc bench's sequence and loosen its truncation error, to keep the model
+# bench within 7 CPU-minutes a corner. The OTAs settle within 12 cycles of the first clock edge,
+# so 20 settling cycles a level do. trtol=30 cuts the Newton iterations by 16 % at ss_cold, the
+# slowest corner. A step limit above 3 ns or trtol=35 moved decisions or the DC gain.
+DC_CHANGES = [
+    (".param tswitch={(ramp+200)*period} tstop={(ramp+400.5)*period}",
+     f".param tswitch={{(ramp+{LEVEL_CYCLES})*period}} tstop={{(ramp+{2 * LEVEL_CYCLES}.5)*period}}"),
+    (".csparam tfrom={(ramp+40.25)*period}", f".csparam tfrom={{(ramp+{SETTLE_CYCLES}.25)*period}}"),
+    (".option klu method=gear trtol=25 bypass=1", ".option klu method=gear trtol=30 bypass=1"),
+]
 
 
 def cpu_seconds():
@@ -42,11 +54,19 @@ def log(message):
     print(f"model: {message}", flush=True)
 
 
-def write_deck(root, folder, name, body, netlist=True):
-    """A deck from a bench body: its title, the corner's header, the cells, then the body."""
+def write_deck(root, folder, name, body, netlist=True, replace=()):
+    """A deck from a bench body: its title, the corner's header, the cells, then the body.
+
+    replace holds (old, new) pairs of whole lines, each of which must occur once in the body.
+    """
     header = os.environ["SIGNOFF_HEADER"]
     with open(os.path.join(root, body)) as handle:
         title, rest = handle.read().split("\n", 1)
+    for old, new in replace:
+        found = rest.split("\n").count(old)
+        if found != 1:
+            raise MeasurementError(f"{body} holds the line '{old}' {found} times, not once")
+        rest = "\n".join(new if line == old else line for line in rest.split("\n"))
     lines = [title, f'.include "{header}"']
     if netlist:
         lines.append(f'.include "{os.environ["SIGNOFF_NETLIST"]}"')
@@ -168,12 +188,14 @@ def main():
         log(f"parameters: {parameters}")
 
         # transistor DC run and its replay on the model
-        run_spice(write_deck(root, folder, "modulator_dc.spice", DC_DECK), folder, ["power_mw"])
+        run_spice(write_deck(root, folder, "modulator_dc.spice", DC_DECK, replace=DC_CHANGES),
+                  folder, ["power_mw"])
         positive, negative, high, low, unstable = dc_post.level_runs(
-            os.path.join(folder, "modulator_dc.txt"), vdd)
-        transistor_gain, transistor_offset = dc_gain(positive, negative, (high - low) / 2)
+            os.path.join(folder, "modulator_dc.txt"), vdd, SETTLE_CYCLES)
+        transistor_gain, transistor_offset = dc_gain(positive, negative, (high - low) / 2, SETTLE_CYCLES)
         model_bits = simulate(parameters, replay_inputs(), 0, os.path.join(folder, "replay"), name="replay")
-        model_gain, model_offset = dc_gain(model_bits[:LEVEL_CYCLES], model_bits[LEVEL_CYCLES:], LEVEL)
+        model_gain, model_offset = dc_gain(model_bits[:LEVEL_CYCLES], model_bits[LEVEL_CYCLES:], LEVEL,
+                                           SETTLE_CYCLES)
         transistor_bits = np.concatenate([positive[:LEVEL_CYCLES], negative[:LEVEL_CYCLES]])
         print(f"transistor_dc_gain = {transistor_gain:.6f}")
         print(f"transistor_unstable_cycles = {unstable}")

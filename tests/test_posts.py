@@ -10,7 +10,7 @@ import numpy as np
 
 from jasclsdelta.bitstream import MeasurementError, read_table, reset_jumps, unstable_cycles
 from jasclsdelta.count_post import count_ones, sinc2_count
-from jasclsdelta.dc_post import latch_jumps, measure
+from jasclsdelta.dc_post import latch_jumps, level_runs, measure
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -37,6 +37,13 @@ def test_wrong_supply_reads_the_wrong_half():
 def test_short_runs_fail():
     with pytest.raises(MeasurementError, match="need 200"):
         measure(case("dc_short.txt"), 1.8)
+
+
+def test_shorter_settling_takes_shorter_runs():
+    positive, negative, high, low, unstable = level_runs(case("dc_short.txt"), 1.8, settle=20)
+    assert (len(positive), len(negative)) == (180, 181)
+    with pytest.raises(MeasurementError, match="need 190"):
+        level_runs(case("dc_short.txt"), 1.8, settle=30)
 
 
 def test_garbled_row_fails():
