@@ -459,7 +459,7 @@ Model bench
 CPU time of the model bench
    The model bench must stay within 7 CPU-minutes a corner, because the model fault reruns it at every corner, and its transistor DC run alone is as long as a ``modulator_dc`` run. Its first cut took 486.6 CPU-seconds at tt (``signoff sim signoff/jasclsdelta.toml model --corner tt``, commit 4ebee9a, other simulations running beside it), and after the charge-balance clock generator 496.5 s, of which the DC run took 438 s. The block runs were cut from 70 s to 38 s: decays of five cycles in place of eight, reltol=5e-4 in place of 2e-4 (the pole errors moved by 0.3 %), and, for a while, a supply ramp of four cycles in place of eight in the block runs alone (16 % less, the pole errors within 2 % at tt), which was taken back because the block run then stopped at ff_hot with 'Timestep too small' at the first phase edge. Three other settings were tried on the block runs and not kept: gear without a step limit read the small-state pole error 43 % low, bypass=1 moved the pole errors by 16 to 36 %, and reltol=1e-3 moved the small-state pole error by 10 % for 14 % less time. On the DC run, vntol=1e-5 changed nothing, abstol=1e-10 saved 4 %, reltol=2e-3 saved 17 % but moved the DC gain error from 0.00 to 0.43 %, and a 4.5 ns step limit saved 7 % with more latch jumps. bypass=1, which skips a device's evaluation while its terminal voltages move less than the tolerance, saved 24 % (70 % of a modulator run's time is device evaluation) and kept the first integrator within 0.16 mV of a tight run over 40 cycles, so the modulator benches use it. With it the bench took 417 CPU-seconds at tt (commit 6cd3c01, before the shorter ramp of the block runs: 352 s of them the DC run, 50 s the block runs and 14 s the model in Icarus). After the OTA's longer sinks the block run stopped the solver at the first phase edge at ff_hot, and a 1e12 ohm shunt on every node of that deck let it run; it also cut the block run to 30 s at tt and 52 s at ff_hot. The whole bench then took 352 CPU-seconds at tt and 394 s at ff_hot (commit e7cfd85, ``signoff sim``), of which the DC run took about 310 and 330 s.
 
-   The CI runs of commits 1fe9d03 and b98fbac missed that budget with the same benches. In the run of b98fbac the model bench took 380 to 398 CPU-seconds in the spec runs and 425 to 448 s in the model fault's reruns, and in the run of 1fe9d03 428 to 496 s. The same 40-cycle deck took 36 s on one day and 41 to 50 s alone on the next, so the CPU time that CI prints moves by 15 to 40 % with the host's load, and the bench needs a margin of that size. The DC run is about 85 % of the bench. The attempts below were made on that run's decks from the CI run of 1fe9d03, rerun by hand outside signoff, six at a time. Iterations are ngspice's transient iteration counts, which repeat exactly from run to run. A decision change is a change of ``dout`` later than 0.05 of a cycle after the rising clock edge, where no decision is made. The CI's own 3 ns runs had none.
+   The CI runs of commits 1fe9d03 and b98fbac missed that budget with the same benches. In the run of b98fbac the model bench took 380 to 398 CPU-seconds in the spec runs and 425 to 448 s in the model fault's reruns, and in the run of 1fe9d03 428 to 496 s. The same 40-cycle deck took 36 s on one day and 41 to 50 s alone on the next, so the CPU time that CI prints moves by 15 to 40 % with the host's load, and the bench needs a margin of that size. The DC run is about 85 % of the bench. The attempts below were made on that run's decks from the CI run of 1fe9d03, rerun by hand outside signoff, four to seven at a time. Iterations are ngspice's transient iteration counts, which repeat exactly from run to run. A decision change is a change of ``dout`` later than 0.05 of a cycle after the rising clock edge, where no decision is made. The six 3 ns DC runs of the model bench in that CI had none.
 
    .. list-table::
       :header-rows: 1
@@ -497,7 +497,7 @@ CPU time of the model bench
         - The agreement recomputed from the recorded runs with 20 settling cycles
         - Taken. The OTAs' output common mode settles within 2 mV 9 to 12 cycles after the first clock edge (``ota_loop`` in the CI run of 1fe9d03). Over the 24 recorded runs without the fault the agreement read 0 to 0.247 % with 40 settling cycles and 0 to 0.185 % with 20
 
-   With the two changes taken the model bench took 376 CPU-seconds at tt alone (``signoff sim signoff/jasclsdelta.toml model --corner tt`` on the same day as the 50 s deck), of which 313 s were the DC run. The modulator_dc bench keeps its own sequence and settings, because its rows judge the DC gain itself.
+   With the two changes taken the model bench took 376 CPU-seconds at tt alone (``signoff sim signoff/jasclsdelta.toml model --corner tt`` on the same day as the 50 s deck), of which 313 s were the DC run. In the ``.ci/run`` of commit 8a3932d it took 330 to 361 s in the spec runs and 310 to 329 s in the fault's reruns, and the DC runs showed no decision change and no unstable cycle. The ``modulator_dc`` bench keeps its own sequence and settings, because its rows judge the DC gain itself.
 
 Noise estimate and the OTA's flicker noise
    The first noise estimate referred the differential output noise of the frozen integrating network to the input through the gain from the references, which counted the OTA's own noise three times over (the noise gain of 1.5 against a signal gain of 0.5), while a switched-capacitor integrator passes low-frequency OTA noise to the input at a gain of about one. The bench now takes the noise across both feedback capacitors, whose charge the integrator keeps, and cross-checks the in-band part against the OTA's input-referred noise (within 10 % at tt). At tt the in-band noise was then 1.07e-9 V^2 from the OTA's flicker noise, 3.9e-10 V^2 folded from the wideband part and 1.3e-10 V^2 of kT/C, seven times the plan's budget for the OTA. A first change of device sizes one at a time in the noise deck pointed at the PMOS folding sources (W=256, L=1 cut the in-band output noise from 16.2 to 4.4 uV), but that run left their reference device at L=0.5, which cut the sources' current from 88 to 48 uA and starved the output sinks. With the currents kept, each device's share showed the NMOS output sinks at 93 % of the total. The OTA note above gives the change that was made.
@@ -509,7 +509,7 @@ Full scale of the dynamic range
    The model runner first took full scale as the largest level at which neither state reaches its swing limit and the SNDR stays within 6 dB of its -6 dBFS figure. That gave -2 dBFS at tt and a dynamic range of 76.05 dB, which no change of the noise could lift above 78 dB, because the noiseless loop's floor alone leaves 77.1 dB against -2 dBFS. The SNDR criterion measures overload distortion, not stability. The datasheet now defines the dynamic range in the usual way for audio converters, against the 0 dBFS sine (0.32 V^2) when the loop still follows it (output tone within 0.5 dB of the input), and the model bench prints the level that it used. At 0 dBFS the second integrator reaches its limit and the loop stays bounded.
 
 Replay of the DC run on the model
-   The model replays the transistor DC run from empty states, with the same 180 cycles at +0.25 FS and 180 at -0.25 FS after the supply ramp. The bitstreams already differ at the first cycle, because the transistor integrators integrate through the supply ramp (phase 2 holds while the clock is still), so they start the first clocked cycle away from zero. The DC gains still agree within 0.19 % at tt and 0.00 % at ss_cold and ff_hot in the ``.ci/run`` of commit 9b1372a, inside the row's 0.3 %, because the estimator's own error stays near its 0.062 % step for both.
+   The model replays the transistor DC run from empty states, with the same 180 cycles at +0.25 FS and 180 at -0.25 FS after the supply ramp. The bitstreams already differ at the first cycle, because the transistor integrators integrate through the supply ramp (phase 2 holds while the clock is still), so they start the first clocked cycle away from zero. In the ``.ci/run`` of commit 8a3932d the DC gains agree within 0.06 % at tt and ff_hot and 0.25 % at ss_cold (four steps of 0.062 %), inside the row's 0.3 %. The estimator's own error from the starting state is of that size (design review, finding 8), so a few steps either way at one corner are expected.
 
 Closed since the first cut
 --------------------------
@@ -520,4 +520,4 @@ DC gain over mismatch at ff_hot
 SR latch jumps that remain
    The post script of ``modulator_dc`` prints ``latch_jumps``, the changes of the SR latch while the comparator's clock is low. In the same CI run four of the ten runs showed 2 to 13 of them (13 in ff_hot sample 2). Reading their times from the tables, all but one came in the first nanosecond after the rising clock edge, with the comparator clock still at 0 V, and one in the middle of phase 2. Both set inputs are high then. The first of the 13 in ff_hot sample 2 (cycle 2, 4.0041 us) was rerun from the start of that run's deck to 6 ns past the edge, once with the bench's settings and once with reltol=1e-5 and a 0.05 ns step limit (203 s), saving the comparator's outputs, set inputs, latch nodes, the phases and the hold node. With the bench's settings q fell from 1.98 V to 0.27 V in one 0.24 ns step as the clock rose, 0.6 ns before the comparator's clock, with both set inputs at 1.98 V. With the tight settings q held through the clock edge, and the comparator's evaluation then cleared it at 4.0050 us, the same decision that the bench's run reached. The jumps at the clock edge are therefore solver jumps on the bistable latch, and they reach nothing, because the comparator's decision overwrites the latch before p1 rises and the hold gate turns on. The one change in the middle of phase 2 has not been rerun. In the CI run of commit 9f6720a (trtol=20, 3 ns steps, rebuilt clock generator) seven of the ten runs showed 2 to 54 such changes, most at 0.68 to 0.72 of a cycle, where the ramp detector ends phase 2's estimation subphase, and a few at the clock edge. The first one of ff_hot sample 1 (cycle 8.683) was rerun from the start of that run's deck to cycle 8.75, with the bench's settings and with reltol=1e-5 and a 0.05 ns step limit (about 6 CPU-minutes), saving the latch, its set inputs, the comparator clock, the hold node, trk, ser, the detector and both ramps. The tight run has no such change, the held bits at the end of every p1 are the same in both runs, and the first integrator's state at the end of every cycle agrees within 0.2 mV. In the CI run of commit 338cec0 (trtol=25) nine of the ten runs showed 1 to 12 such changes, none of them with an unstable cycle. The tight run also showed that the bench's settings place the end of the estimation subphase up to 4.5 ns early (68.8 to 71.7 ns against 73.3 ns in phase 1, 265.0 to 268.2 ns against 268.8 ns into the cycle in phase 2), because the slow ramps cross the detector's threshold within a few long steps. trtol=7 with 2 ns steps, the earlier setting, places it up to 1.4 ns early, at about 1.6 times the Newton iterations of the bench's settings. A t_e 6 % short gives the OTA more of the level-shift subphase, and the held bits and integrator states above show that no figure moved with it. The subphase latches of the clock generator are bistable too and are not counted by any figure, so a run that shows unexpected CLS timing must be checked against a tighter rerun of its window.
 
-   In the CI run of commit 1fe9d03, whose figures equal those of 9b1372a in the results table, ff_hot sample 3 changed q and dout together at cycles 11.217 and 279.217, each in one 3 ns step with the comparator's clock high, about 85 ns into phase 1. At cycle 11 that is the step in which trk fell at the end of the estimation subphase, and the comparator's outputs swapped rails in it. Neither ``latch_jumps`` (comparator clock low) nor ``unstable_cycles`` (from 0.5625 of a period on) counts a change there, and the second one lies inside the sinc2 window of the negative run. That run's deck was rerun to cycle 11.45 three times, saving the comparator's outputs, set inputs and tail, the latch, the hold node, p1, trk and the second integrator's outputs: with the bench's settings, with a 1 ns step limit, trtol=7 and bypass=0, and with reltol=1e-5, trtol=1 and a 0.1 ns step limit. Only the bench's settings flipped the latch at cycle 11. The whole deck with the middle settings (1,086 s of analysis, run outside signoff) read a gain error of 0.00 % and an offset of -0.216 %, against 0.0617 % and -0.201 % in the CI run, with no such change and no latch jump. That sample's figure in the CI run therefore rests on two solver jumps, and it moves by one step of 0.0617 % without them, inside the 1 % limit.
+   In the CI run of commit 1fe9d03, whose ``modulator_dc`` figures equal those in the results table, ff_hot sample 3 changed q and dout together at cycles 11.217 and 279.217, each in one 3 ns step with the comparator's clock high, about 85 ns into phase 1. At cycle 11 that is the step in which trk fell at the end of the estimation subphase, and the comparator's outputs swapped rails in it. Neither ``latch_jumps`` (comparator clock low) nor ``unstable_cycles`` (from 0.5625 of a period on) counts a change there, and the second one lies inside the sinc2 window of the negative run. That run's deck was rerun to cycle 11.45 three times, saving the comparator's outputs, set inputs and tail, the latch, the hold node, p1, trk and the second integrator's outputs: with the bench's settings, with a 1 ns step limit, trtol=7 and bypass=0, and with reltol=1e-5, trtol=1 and a 0.1 ns step limit. Only the bench's settings flipped the latch at cycle 11. The whole deck with the middle settings (1,086 s of analysis, run outside signoff) read a gain error of 0.00 % and an offset of -0.216 %, against 0.0617 % and -0.201 % in the CI run, with no such change and no latch jump. That sample's figure in the CI run therefore rests on two solver jumps, and it moves by one step of 0.0617 % without them, inside the 1 % limit.

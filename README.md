@@ -14,7 +14,7 @@ Every block is a hand-written SPICE subcircuit in `circuit/` on the kit's device
 
 ## Results
 
-Every row of the specification and of the project's own is held by `signoff`, and the datasheet (`doc/datasheet.rst`) gives each row's figure at every corner with its source and run, in a table that `scripts/results_table.py` writes from the sign-off run (`doc/results.rst`). The last whole CI run was the `.ci/run` of commit 9b1372a on a clean clone with an empty HOME. Every row was met at every corner except SNDR (72.2 to 72.7 dB on the model against 76 dB, out of reach within the specified loop, listed in `signoff/pending` with three attempts in `doc/sndr_attempts.rst`). Dynamic range read 79.09, 79.36 and 78.53 dB at tt, ss_cold and ff_hot (standard error of the eight draws about 0.3 dB), model agreement 0.00 to 0.19 %. All four planted faults were caught. The bench runs summed to 124.5 CPU-minutes (budget 180), each model bench run 381 to 411 CPU-seconds (budget 420), but the run took 32 min 17 s wall on 8 cores against 30 minutes, so that CI failed. The model fault's three corners ran two at a time. Commit ce559aa moves the CLS fault to the drawn integrator's configuration so that they run side by side. Its `.ci/run` (clean clone, empty HOME) took 28 min 1 s wall and 137.8 CPU-minutes with the same row verdicts, but three model bench runs took 439 to 442 CPU-seconds against their budget of 420 (381 to 411 s in the run before), so that CI failed too. The model bench's CPU time moves by about 15 % with the load on the other cores, and its transistor DC run alone takes 310 to 370 s.
+Every row of the specification and of the project's own is held by `signoff`, and the datasheet (`doc/datasheet.rst`) gives each row's figure at every corner with its source and run, in a table that `scripts/results_table.py` writes from the sign-off run (`doc/results.rst`). The last whole CI run was the `.ci/run` of commit 8a3932d on a clean clone with an empty HOME, and it passed. Every row was met at every corner except SNDR (72.2 to 72.7 dB on the model against 76 dB, out of reach within the specified loop, listed in `signoff/pending` with three attempts in `doc/sndr_attempts.rst`). Dynamic range read 79.09, 79.36 and 78.53 dB at tt, ss_cold and ff_hot (standard error of the eight draws 0.2 to 0.4 dB), model agreement 0.06 to 0.25 %. All four planted faults were caught. The bench runs summed to 130.5 CPU-minutes (budget 180), each model bench run took 310 to 361 CPU-seconds (budget 420), and the run took 25 min 24 s wall on 8 cores (budget 30). From that commit on, the model bench's transistor DC run settles 20 cycles a level and takes trtol=30, because the CI runs of commits 9b1372a, ce559aa, 1fe9d03 and b98fbac missed the wall time or the model bench's budget (design notes, "CPU time of the model bench"). The CPU time that CI prints moves by 15 to 40 % with the host's load.
 
 ## Using it
 
