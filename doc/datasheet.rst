@@ -93,7 +93,7 @@ Definitions
 ~~~~~~~~~~~
 
 DC gain
-   The difference of the sinc2-weighted bitstream means at +0.25 and -0.25 FS, over 160 cycles after 40 cycles of settling, divided by 0.5. The offset cancels in the difference. The estimator moves in steps of about 0.062 %, so one run's figure moves by a few steps with the solver settings.
+   The difference of the sinc2-weighted bitstream means at +0.25 and -0.25 FS, over 160 cycles after 40 cycles of settling, divided by 0.5. The offset cancels in the difference. The estimator moves in steps of about 0.062 %, so one run's figure moves by a few steps with the solver settings. In ff_hot sample 3 the comparator's latch jumped twice in the solver with its clock high, and a rerun of that deck with a 1 ns step limit, trtol=7 and no bypass read 0.00 % in place of the table's 0.06 % (design notes, "SR latch jumps that remain").
 
 Offset
    The average of the same two weighted means, untrimmed. It is reported and bound by no row.

@@ -33,9 +33,10 @@ LEVEL_CYCLES = SETTLE_CYCLES + len(weights())
 LEVEL = 0.25
 
 # Shorten the modulator_dc bench's sequence and loosen its truncation error, to keep the model
-# bench within 7 CPU-minutes a corner. The OTAs settle within 12 cycles of the first clock edge,
-# so 20 settling cycles a level do. trtol=30 cuts the Newton iterations by 16 % at ss_cold, the
-# slowest corner. A step limit above 3 ns or trtol=35 moved decisions or the DC gain.
+# bench within 7 CPU-minutes a corner. The OTA's output common mode settles within 12 cycles of
+# the first clock edge in the ota_loop bench, so 20 settling cycles a level do. trtol=30 cuts the
+# Newton iterations by 16 % at ss_cold, the slowest corner. A step limit above 3 ns or trtol=35
+# moved decisions or the DC gain.
 DC_CHANGES = [
     (".param tswitch={(ramp+200)*period} tstop={(ramp+400.5)*period}",
      f".param tswitch={{(ramp+{LEVEL_CYCLES})*period}} tstop={{(ramp+{2 * LEVEL_CYCLES}.5)*period}}"),
